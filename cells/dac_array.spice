@@ -1,0 +1,51 @@
+.subckt dac_array VDD VSS IOP ION D0 DB0 D1 DB1 D2 DB2 D3 DB3 D4 DB4 D5 DB5 D6 DB6 VG VCASN VBP VCASP
+
+* UNIT SINKS
+xunit0 VSS VG VCASN D0 DB0 IOP ION dac_unit
+xunit1 VSS VG VCASN D1 DB1 IOP ION dac_unit
+xunit2 VSS VG VCASN D2 DB2 IOP ION dac_unit
+xunit3 VSS VG VCASN D3 DB3 IOP ION dac_unit
+xunit4 VSS VG VCASN D4 DB4 IOP ION dac_unit
+xunit5 VSS VG VCASN D5 DB5 IOP ION dac_unit
+xunit6 VSS VG VCASN D6 DB6 IOP ION dac_unit
+
+* DUMMY CELLS
+xdummy0 VSS dac_dummy
+xdummy1 VSS dac_dummy
+
+* COMMON-MODE SOURCES
+xsource_iop1 iop_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
+xsource_iop2 iop_casc VBP iop_mid VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
+xcascode_iop IOP VCASP iop_casc VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, small Vdsat
+xsource_ion1 ion_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
+xsource_ion2 ion_casc VBP ion_mid VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
+xcascode_ion ION VCASP ion_casc VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, small Vdsat
+
+* WIRE LOADS
+cwire_vg VG VSS 0.3p $ gate line across the 4 x 4 array
+cwire_iop IOP VSS 0.15p $ virtual-ground route to INT1
+cwire_ion ION VSS 0.15p $ virtual-ground route to INT1
+cwire_vcasn VCASN VSS 0.1p $ cascode gate line
+.ends dac_array
+
+.subckt dac_unit VSS VG VCASN D DB IOP ION
+xsink0 drain VG s1 VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xsink1 s1 VG s2 VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xsink2 s2 VG s3 VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xsink3 s3 VG s4 VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xsink4 s4 VG s5 VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xsink5 s5 VG s6 VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xsink6 s6 VG s7 VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xsink7 s7 VG VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ 8 x 13/19 = 1976 um2 for 0.04% at gm/Id 4
+xcascode tail VCASN drain VSS sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ weak inversion, small Vdsat
+xswitchp IOP D tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low Vt for gate drive at ss_cold
+xswitchn ION DB tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low Vt for gate drive at ss_cold
+.ends dac_unit
+
+* Half-unit cells at the array corners, all terminals tied off.
+.subckt dac_dummy VSS
+xsink0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ edge of the unit array
+xsink1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ edge of the unit array
+xsink2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ edge of the unit array
+xsink3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ edge of the unit array
+.ends dac_dummy
