@@ -1,0 +1,74 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from behaviour import SAMPLE_RATE, modulate, tone
+from model.codes import RecordError, code_volts, codes_from_record, read_record
+from model.spectrum import in_band_sndr
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / SAMPLE_RATE
+VDD = 1.8
+
+
+def write_record(path, codes, order=("dout2", "dout1", "dout0")):
+    """DOUT as ngspice wrdata writes it, four points a cycle, changing just after each rising edge."""
+    bits = {"dout2": (codes >> 2) & 1, "dout1": (codes >> 1) & 1, "dout0": codes & 1}
+    time = np.arange(4 * codes.size) * PERIOD / 4
+    columns = []
+    for name in order:
+        level = np.repeat(bits[name], 4) * VDD
+        columns += [time, level]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e")
+
+
+def test_codes_read_back(tmp_path):
+    codes = np.array([0, 7, 3, 4, 1, 6, 2, 5])
+    write_record(tmp_path / "dout.txt", codes)
+    assert list(codes_from_record(tmp_path / "dout.txt", VDD, 0.0, PERIOD, codes.size)) == list(codes)
+
+
+def test_code_volts_ends_and_middle():
+    assert list(code_volts([0, 3, 4, 7])) == pytest.approx([-0.8, -0.8 / 7, 0.8 / 7, 0.8])
+    with pytest.raises(RecordError):
+        code_volts([8])
+
+
+def test_swapped_bit_order_fails_the_tone(tmp_path):
+    codes, states = modulate(tone(2560))
+    write_record(tmp_path / "right.txt", codes)
+    write_record(tmp_path / "swapped.txt", codes, order=("dout0", "dout1", "dout2"))
+    step = states[-1] - states[0]
+    right = codes_from_record(tmp_path / "right.txt", VDD, 0.0, PERIOD, 2560)
+    swapped = codes_from_record(tmp_path / "swapped.txt", VDD, 0.0, PERIOD, 2560)
+    assert in_band_sndr(code_volts(right), SAMPLE_RATE, 1e3, step)["sndr_db"] > 90
+    assert in_band_sndr(code_volts(swapped), SAMPLE_RATE, 1e3, step)["sndr_db"] < 40
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        read_record(tmp_path / "absent.txt", ("dout2", "dout1", "dout0"))
+
+
+def test_empty_record_fails(tmp_path):
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(RecordError):
+        read_record(tmp_path / "empty.txt", ("dout2", "dout1", "dout0"))
+
+
+@pytest.mark.parametrize("name", ["dout_garbled.txt", "dout_two_columns.txt"])
+def test_garbled_record_fails(name):
+    with pytest.raises(RecordError):
+        read_record(CASES / name, ("dout2", "dout1", "dout0"))
+
+
+def test_undecided_level_fails():
+    with pytest.raises(RecordError):
+        codes_from_record(CASES / "dout_undecided.txt", VDD, 0.0, PERIOD / 4, 1, phase=0.5)
+
+
+def test_record_too_short_fails(tmp_path):
+    write_record(tmp_path / "dout.txt", np.arange(8))
+    with pytest.raises(RecordError):
+        codes_from_record(tmp_path / "dout.txt", VDD, 0.0, PERIOD, 9)

@@ -1,0 +1,44 @@
+import numpy as np
+import pytest
+
+from model.codes import RecordError
+from model.settling import first_rise, settle_time, wake_time
+
+
+def test_exponential_settles_at_known_time():
+    time = np.linspace(0, 20e-6, 200001)
+    start = 2e-6
+    tau = 1e-6
+    values = np.where(time < start, 0.0, 2.286e-6 * (1 - np.exp(-(time - start) / tau)))
+    expected = tau * np.log(1 / 0.005)
+    assert settle_time(time, values, start, 0.005) == pytest.approx(expected, rel=1e-3)
+
+
+def test_overshoot_counts_until_inside():
+    time = np.linspace(0, 10e-6, 10001)
+    values = np.ones_like(time)
+    values[(time > 3e-6) & (time < 4e-6)] = 1.01
+    assert settle_time(time, values, 0.0, 0.005) == pytest.approx(4e-6, abs=2e-9)
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 1e-6, 101)
+    values = np.sin(2 * np.pi * 3.3e6 * time) + 2
+    with pytest.raises(RecordError):
+        settle_time(time, values, 0.0, 0.005, final=2.0)
+
+
+def test_first_rise_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 0.0, 1.8, 1.8])
+    assert first_rise(time, values, 0.9) == pytest.approx(1.5)
+
+
+def test_no_rise_fails():
+    with pytest.raises(RecordError):
+        first_rise(np.arange(4.0), np.zeros(4), 0.9)
+
+
+def test_wake_time_takes_the_later_in_both_orders():
+    assert wake_time(14.8e-6, 6.0e-6) == 14.8e-6
+    assert wake_time(6.0e-6, 14.8e-6) == 14.8e-6
