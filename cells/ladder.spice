@@ -30,15 +30,6 @@ xquarter1 bq q1 VSS sky130_fd_pr__res_high_po w=1.41 l=14.3 $ unit segment, one 
 xquarter2 q1 q2 VSS sky130_fd_pr__res_high_po w=1.41 l=14.3 $ unit segment, one unit parallel to three
 xquarter3 q2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.3 $ unit segment, one unit parallel to three
 
-* TAP DECOUPLING
-cdecouple0 T0 VSS_mim_placeholder
-cdecouple1 T1 VSS_mim_placeholder
-cdecouple2 T2 VSS_mim_placeholder
-cdecouple3 T3 VSS_mim_placeholder
-cdecouple4 T4 VSS_mim_placeholder
-cdecouple5 T5 VSS_mim_placeholder
-cdecouple6 T6 VSS_mim_placeholder
-
 * WIRE LOADS
 cwire0 T0 VSS 20f $ tap route to two comparators
 cwire1 T1 VSS 20f $ tap route to two comparators

@@ -71,9 +71,13 @@ def code_volts(codes):
     return (2 * codes - (LEVELS - 1)) / (LEVELS - 1) * FULL_SCALE
 
 
-def codes_from_record(path, vdd, first_edge, period, count, phase=0.5):
+def codes_from_waves(time, waves, vdd, first_edge, period, count, phase=0.5):
     """Codes of `count` cycles, DOUT sampled `phase` of a period after each rising CLK edge."""
-    time, waves = read_record(path, BITS)
     instants = first_edge + (np.arange(count) + phase) * period
     bits = [logic(sample(time, waves[name], instants), vdd) for name in BITS]
     return codes_from_bits(*bits)
+
+
+def codes_from_record(path, vdd, first_edge, period, count, phase=0.5):
+    time, waves = read_record(path, BITS)
+    return codes_from_waves(time, waves, vdd, first_edge, period, count, phase)

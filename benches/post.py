@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit benches from the records that their decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.codes import RecordError, code_volts, codes_from_waves, read_record, sample  # noqa: E402
+from model.settling import first_rise, settle_time, wake_time  # noqa: E402
+from model.spectrum import in_band_sndr, input_estimate  # noqa: E402
+
+CLOCK_HZ = 2.56e6
+PERIOD = 1 / CLOCK_HZ
+FULL_SCALE_PP = 1.6
+
+# INT1 turns one volt of x1 into R_in C1 / T volt-samples of input (50 kOhm, 10 pF, 390.6 ns).
+VOLT_SAMPLES_PER_X1_VOLT = 50e3 * 10e-12 / PERIOD
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def corner_vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def record_codes(arguments):
+    """Codes of the record and INT1's charge change over their DAC periods, in volt-samples."""
+    path = run_folder() / arguments.record
+    time, waves = read_record(path, ("dout2", "dout1", "dout0", "x1p", "x1n"))
+    codes = codes_from_waves(time, waves, corner_vdd(), arguments.first_edge, PERIOD, arguments.count)
+
+    # DOUT read after rising edge n holds the code that the DAC returned from edge n - 1/2 to n + 1/2
+    ends = arguments.first_edge + np.array([-0.5, arguments.count - 0.5]) * PERIOD
+    x1 = sample(time, waves["x1p"] - waves["x1n"], ends)
+    return codes, VOLT_SAMPLES_PER_X1_VOLT * (x1[1] - x1[0])
+
+
+def tone(arguments):
+    codes, step = record_codes(arguments)
+    result = in_band_sndr(code_volts(codes), CLOCK_HZ, arguments.tone_hz, step)
+    print(f"sndr_db = {result['sndr_db']:.2f}")
+    print(f"signal_dbfs = {20 * np.log10(result['signal_v'] / 0.8):.2f}")
+    print(f"record_cycles = {codes.size}")
+    print(f"inband_bins = {result['noise_bins'] + 1}")
+
+
+def offset(arguments):
+    codes, step = record_codes(arguments)
+    print(f"vos_mv = {1e3 * input_estimate(code_volts(codes), step):.3f}")
+    print(f"codes_used = {codes.size}")
+
+
+def mean_code(arguments):
+    codes, step = record_codes(arguments)
+    applied = float(os.environ["SIGNOFF_VIN_FS"]) * FULL_SCALE_PP / 2
+    estimate = input_estimate(code_volts(codes), step)
+    print(f"err_pct = {100 * (estimate - applied) / FULL_SCALE_PP:.4f}")
+    print(f"codes_used = {codes.size}")
+
+
+def wakeup(arguments):
+    path = run_folder() / arguments.record
+    time, waves = read_record(path, ("dv", "idac"))
+    vdd = corner_vdd()
+    start = arguments.pd_fall
+    data_valid = first_rise(time, waves["dv"], vdd / 2, start) - start
+    settled = settle_time(time, waves["idac"], start, 0.005)
+    print(f"t_us = {1e6 * wake_time(data_valid, settled):.3f}")
+    print(f"dv_us = {1e6 * data_valid:.3f}")
+    print(f"dac_settle_us = {1e6 * settled:.3f}")
+    print(f"idac_final_ua = {1e6 * waves['idac'][-1]:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=["tone", "offset", "dc", "wakeup"])
+    parser.add_argument("--record", default="record.txt")
+    parser.add_argument("--first-edge", type=float, help="first rising CLK edge of the record, s")
+    parser.add_argument("--count", type=int, help="codes in the record")
+    parser.add_argument("--tone-hz", type=float, default=1e3)
+    parser.add_argument("--pd-fall", type=float, help="time of PD falling, s")
+    arguments = parser.parse_args()
+    action = {"tone": tone, "offset": offset, "dc": mean_code, "wakeup": wakeup}[arguments.figure]
+    try:
+        action(arguments)
+    except (RecordError, KeyError, ValueError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

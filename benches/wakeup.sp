@@ -1,0 +1,31 @@
+HOAMOD wake-up from power-down with the clock stopped before PD falls, zero input
+.include $ROOT/levels/hoamod.spice
+.include $ROOT/benches/drive.spice
+.param tclk = 390.625n
+.param tpd = 1u
+.param tpd_again = 1
+.param tclock_stop = 1
+.include $ROOT/benches/whole.spice
+
+vinp inp_source 0 {vref}
+vinn inn_source 0 {vref}
+
+.options interp
+.control
+save v(dv) v(xdut.rst_int) v(vddb) i(vdd) IDAC_DEVICES
+tran 12.20703125n 42u
+let idac = IDAC_SUM
+wrdata wake.txt v(dv) idac
+
+let half = v(vddb)[0]/2
+meas tran dv_time when v(dv)=$&half rise=1
+let idd_from = dv_time
+let idd_to = dv_time + 64*390.625n
+meas tran idd_avg avg i(vdd) from=$&idd_from to=$&idd_to
+let idd_ma = -1e3*idd_avg
+echo idd_ma = $&idd_ma
+meas tran idac_release find idac when v(xdut.rst_int)=$&half fall=1
+let idac_release_ua = 1e6*idac_release
+echo idac_release_ua = $&idac_release_ua
+.endc
+.end

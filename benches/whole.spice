@@ -1,0 +1,21 @@
+* Whole-circuit harness. The deck sets tclk, tpd (PD falls), tpd_again (PD rises again) and
+* tclock_stop (CLK held low from then on), and drives inp_source and inn_source.
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 1k
+
+* INPUT SOURCE IMPEDANCE
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+* CLOCK AND POWER-DOWN
+* CLK rises half a period after PD falls. The clock is stopped where its source is high, so CLK stops low without a glitch.
+vclk clk_raw 0 pulse({vdd} 0 {tpd + tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+bclk clk_source 0 v = time < {tclock_stop} ? v(clk_raw) : {vdd}
+vpd pd_source 0 pwl(0 0 {tpd} 0 {tpd + 1n} {vdd} {tpd_again} {vdd} {tpd_again + 1n} 0)
+xdrive vddb clk_source pd_source clk pd dout2 dout1 dout0 dv drive
+
+xdut vdd 0 inp inn vref clk pd dout2 dout1 dout0 dv hoamod
