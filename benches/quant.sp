@@ -9,8 +9,8 @@ vquant vdd_quant 0 {vdd}
 * LADDER CURRENT
 * The reference mirror stands in for the bias block's ladder output.
 iladder mirror 0 16u
-xmirror_ref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long channel for a flat output current
-xmirror_out itop mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xmirror_ref
+xmirror_ref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ long channel for a flat output current
+xmirror_out itop mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ matched to xmirror_ref
 
 * CLOCK
 vclock clock_in 0 pulse({vdd} 0 194.8125n 1n 1n 194.3125n 390.625n)
@@ -94,10 +94,12 @@ while j < 7
   let edge_time = (edge + 0.5)*period
   let previous_time = edge_time - period
   let clock_from = edge_time - 5e-9
-  meas tran input_high find v(yp,yn) at=$&edge_time
-  meas tran input_low find v(yp,yn) at=$&previous_time
+  meas tran high_p find v(yp) at=$&edge_time
+  meas tran high_n find v(yn) at=$&edge_time
+  meas tran low_p find v(yp) at=$&previous_time
+  meas tran low_n find v(yn) at=$&previous_time
   meas tran clock_rise when v(clk)=$&half rise=1 from=$&clock_from
-  let threshold_error = 1000*(0.5*(input_high + input_low) - (j - 3)*0.8/7)
+  let threshold_error = 1000*(0.5*(high_p - high_n + low_p - low_n) - (j - 3)*0.8/7)
   let delay = first_high - clock_rise
   if delay > delay_max
     let delay_max = delay

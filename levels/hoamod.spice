@@ -15,7 +15,7 @@ xint2 VDD VSS x1p x1n x2p x2n VREF ib2 PD rst_int int2
 xsummer VDD VSS INP INN x1p x1n x2p x2n yp yn VREF ibs PD summer
 
 * QUANTIZER
-xquant VDD VSS clk_quant QUANT_YP QUANT_YN iladder
+xquant VDD VSS clk_quant yp yn iladder
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 quant
 
 * DAC

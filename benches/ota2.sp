@@ -1,0 +1,134 @@
+* OTA2 loop gain in place, INT2 with its real loads
+
+.param vinj=0 iinj=0 cinj=0 jinj=0 pdlevel=0
+
+* SUPPLIES AND REFERENCE
+vsupply vdd 0 {vdd}
+vota vdda 0 {vdd}
+vreference vrefsrc 0 {vref}
+rreference vrefsrc vcm 1k
+vload vl 0 {vref}
+vpd pdsrc 0 {pdlevel*vdd}
+rpd pdsrc pd 100
+vrst rst 0 0
+
+* BIAS CURRENT
+iref pbias 0 10u
+xmref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias block mirror stand-in
+xmmirror ib pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xmref
+cwire_ib ib 0 0.2p $ bias route
+
+* FIRST INTEGRATOR OUTPUT
+vinp srcp 0 {vref}
+vinn srcn 0 {vref}
+rsrcp srcp x1p 100
+rsrcn srcn x1n 100
+
+* DEVICE UNDER TEST
+.include $ROOT/levels/int2.spice
+xint vdda 0 x1p x1n x2p x2n vcm ib pd rst int2
+
+* SUMMER INPUT
+xrc2p x2p vl 0 sky130_fd_pr__res_high_po w=1.41 l=1214.6 $ R_c2 of the summer
+xrc2n x2n vl 0 sky130_fd_pr__res_high_po w=1.41 l=1214.6 $ R_c2 of the summer
+
+* DIFFERENTIAL BREAK AT C2
+* Tian's voltage injection in series with C2 is applied as its Norton equivalent, a current
+* of vinj times the admittance of a replica of C2, because C2 sits inside the int2 level.
+vcrep crp 0 dc 0 ac 1
+xcrep crp crm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ replica of C2
+vcamp crm 0 dc 0
+fbreakp x2n xint.vgp vcamp {vinj}
+fbreakn x2p xint.vgn vcamp {-vinj}
+iinjp 0 xint.vgp dc 0 ac {iinj}
+iinjn 0 xint.vgn dc 0 ac {-iinj}
+
+* COMMON-MODE BREAK AT THE SENSE NETWORK
+* The same Norton form breaks the CMFB loop inside the OTA, between both sense branches and cmsense.
+vsrep srp 0 dc 0 ac 1
+xrsrep srp srm 0 sky130_fd_pr__res_high_po w=0.35 l=200.05 $ replica of the sense resistor
+xcsrep srp srm sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05 $ replica of the sense capacitor
+vsamp srm 0 dc 0
+fcmp x2p xint.xota.cmsense vsamp {cinj}
+fcmn x2n xint.xota.cmsense vsamp {cinj}
+icm 0 xint.xota.cmsense dc 0 ac {jinj}
+
+.control
+set num_threads=1
+save xint.vgp xint.vgn x2p x2n xint.xota.cmsense xint.xota.tail i(vota) i(vcamp) i(vsamp)
+
+* OPERATING POINT
+op
+let tail_margin = 1000*(v(xint.xota.tail) - @m.xint.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let idd = -1e6*i(vota)
+let out_cm = (v(x2p) + v(x2n))/2
+echo "tail_margin_mv = $&tail_margin"
+echo "idd_ua = $&idd"
+echo "out_cm_v = $&out_cm"
+
+* DIFFERENTIAL LOOP
+alterparam vinj=1
+reset
+ac dec 40 1 2g
+let dm_v1 = (v(xint.vgp) - v(xint.vgn))/2
+let dm_i1 = ((v(xint.vgp) - 1 - v(x2n)) - (v(xint.vgn) + 1 - v(x2p)))*i(vcamp)/2
+alterparam vinj=0
+alterparam iinj=1
+reset
+ac dec 40 1 2g
+let dm_v2 = (v(xint.vgp) - v(xint.vgn))/2
+let dm_i2 = ((v(xint.vgp) - v(x2n)) - (v(xint.vgn) - v(x2p)))*i(vcamp)/2
+let gain = (v(x2p) - v(x2n))/(v(xint.vgp) - v(xint.vgn))
+let loop = -1/(1 - 1/(2*(ac1.dm_i1*dm_v2 - ac1.dm_v1*dm_i2) + ac1.dm_v1 + dm_i2))
+
+* COMMON-MODE LOOP
+alterparam iinj=0
+alterparam cinj=1
+reset
+ac dec 40 1 2g
+let cm_v1 = v(xint.xota.cmsense)
+let cm_i1 = (2*(v(xint.xota.cmsense) - 1) - v(x2p) - v(x2n))*i(vsamp)
+alterparam cinj=0
+alterparam jinj=1
+reset
+ac dec 40 1 2g
+let cm_v2 = v(xint.xota.cmsense)
+let cm_i2 = (2*v(xint.xota.cmsense) - v(x2p) - v(x2n))*i(vsamp)
+let cm_loop = -1/(1 - 1/(2*(ac3.cm_i1*cm_v2 - ac3.cm_v1*cm_i2) + ac3.cm_v1 + cm_i2))
+
+* MARGINS
+let loop_db = db(ac2.loop)
+let loop_ph = 180/pi*ph(ac2.loop)
+let cm_loop_db = db(cm_loop)
+let cm_loop_ph = 180/pi*ph(cm_loop)
+let gain_db = db(ac2.gain)
+meas ac f_cross when loop_db=0 fall=last
+meas ac ph_cross find loop_ph at=f_cross
+meas ac f_cm_cross when cm_loop_db=0 fall=last
+meas ac cm_ph_cross find cm_loop_ph at=f_cm_cross
+meas ac gain_1mhz find gain_db at=1e6
+meas ac a0 find gain_db at=10
+* A principal phase above zero at the crossover is a lag beyond -180 deg, so it counts as a negative margin.
+let pm = 180 + ph_cross - 360*(ph_cross gt 0)
+let cm_pm = 180 + cm_ph_cross - 360*(cm_ph_cross gt 0)
+let crossover = f_cross/1e6
+let cm_crossover = f_cm_cross/1e6
+let gbw = 10^(gain_1mhz/20)
+echo "pm_deg = $&pm"
+echo "crossover_mhz = $&crossover"
+echo "cm_pm_deg = $&cm_pm"
+echo "cm_crossover_mhz = $&cm_crossover"
+echo "gbw_mhz = $&gbw"
+echo "a0_db = $&a0"
+
+* POWER DOWN
+alterparam cinj=0
+alterparam jinj=0
+alterparam pdlevel=1
+reset
+tran 10n 2u
+meas tran idd_pd avg i(vota) from=1.5u to=2u
+let idd_pd_na = -1e9*idd_pd
+echo "idd_pd_na = $&idd_pd_na"
+.endc
+.end

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, working by hand
+calculation and a behavioural loop model. A second reading of the plan later added the cases S1 and S2.
+Each row names the failing case, its severity, the fix and the test or run that covers it. Where a row
+says "pending", the covering test is on the open list in ``signoff/pending`` and has not been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Whole-circuit runs of 1,000 to 1,300 BSIM4 devices may cost 0.5 to 3.5 s a cycle, and a 360-cycle tone record holds 1.4 in-band bins, so no SNDR can be read from it.
+     - blocker
+     - dc and offset records of 200 codes after DV; tone over 2560 coherent cycles (10 in-band bins) with a time-out set; CPU time a cycle measured at tt
+     - ``tone`` bench prints its record length and bin count; CPU time a cycle and bench wall times in the README
+   * - R2
+     - PMOS units of 1500 µm² give 0.078 % sigma at ss_cold once the series stack and cold mobility are counted, against 0.07 %.
+     - blocker
+     - NMOS units of about 2000 µm², designed for 0.04 % at ss_cold
+     - ``dac_sigma`` row (``dac`` bench, 30 seeds, every corner)
+   * - R3
+     - Meeting 0.07 % unit sigma leaves the worst of ten loop seeds at 67.2 dB.
+     - major
+     - design target 0.04 %
+     - ``sndr`` row of the model (pending)
+   * - R4
+     - A pfet_01v8 input pair at a 0.9 V common mode leaves no tail headroom at 1.7 V.
+     - blocker
+     - nfet_01v8 input pairs in every OTA
+     - ``ota1``, ``ota2`` and ``summer`` benches print ``tail_margin_mv`` at every corner
+   * - R5
+     - PMOS steering switches leave under 0.54 V for source and cascode at ss_cold and 1.7 V.
+     - blocker
+     - NMOS units and low-Vt NMOS switches below the 0.9 V virtual ground
+     - ``dac`` bench prints every stack device's VDS − Vdsat; crossing run ss, −20 °C, 1.7 V, res low (pending)
+   * - R6
+     - A unit-sized mirror slews the 57 to 100 pF gate line for 10 to 16 µs, so the integrators are released with the DAC far off.
+     - blocker
+     - the bias amplifier drives the gate line through replica units; Iu of 2.29 µA
+     - ``bias_startup`` row with the real ``dac_array`` as load; ``wakeup`` prints ``idac_release_ua``
+   * - R7
+     - DV rises after a fixed count whatever the bias does, so a wake-up row on DV alone cannot fail.
+     - major
+     - the wake-up figure is the later of DV rising and the DAC current within 0.5 %
+     - ``wakeup`` bench (``benches/post.py``, tested in ``tests/test_settling.py``)
+   * - R8
+     - A clock that stops within two cycles of PD leaves a plain synchroniser holding DV high through power-down.
+     - major
+     - PD clears the synchroniser, counter, DV and DOUT asynchronously and asserts RST_INT
+     - ``pd`` bench stops CLK after PD rises and prints ``dv_v``; Icarus logic bench (pending)
+   * - R9
+     - Bias settling budgeted at the 7.5 µs limit at tt leaves 9.3 µs at ss_cold.
+     - major
+     - 5 µs budget at tt
+     - ``bias_startup`` at ss_cold
+   * - R10
+     - The locked corners miss the resistor extremes (res low at −20 °C, res high at 70 °C), which move the bias currents by 1.32 times.
+     - minor
+     - crossing runs of the ``ota1``, ``dac`` and ``bias`` benches, once outside CI
+     - crossing runs (pending)
+   * - R11
+     - The input resistance is 2·(R_in ∥ R_u), each DAC side swings ±3.5·Iu, the summer reaches ±0.225 V a side at ff_hot, and PMOS-source flicker exceeded the DAC noise share.
+     - minor
+     - corrected port table; R_u = 4·R_in; ±0.25 V swing budget; larger common-mode sources
+     - ``dc`` bench; ``.noise`` run of the model (pending)
+   * - S1
+     - At ss_cold the summer wakes with its inputs and outputs at VSS. Its input pair is off, the first-stage CMFB cannot act through it, and both outputs can stay near 0 V after the inputs return to 0.9 V.
+     - major
+     - see the ``summer_wake`` entry of the summer
+     - ``summer_wake`` bench at every corner
+   * - S2
+     - A one-period tone record leaks the difference of INT1's end states into every in-band bin (about 62 dB for a perfect loop), and a Hann window discards the second harmonic with the tone.
+     - major
+     - rectangular window of the coherent record, with INT1's charge change over the record added to the first code; every in-band bin other than the tone counts, harmonics included
+     - ``tests/test_spectrum.py`` (known second harmonic, one-period modulator records, wrong-sign correction)
