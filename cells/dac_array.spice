@@ -14,11 +14,9 @@ xdummy0 VSS dac_dummy
 xdummy1 VSS dac_dummy
 
 * COMMON-MODE SOURCES
-xsource_iop1 iop_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
-xsource_iop2 iop_casc VBP iop_mid VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
+xsource_iop iop_casc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 as=29 ad=29 ps=200.58 pd=200.58 $ 1600 um2 for offset and 1/f, W/L 6 for headroom
+xsource_ion ion_casc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 as=29 ad=29 ps=200.58 pd=200.58 $ 1600 um2 for offset and 1/f, W/L 6 for headroom
 xcascode_iop IOP VCASP iop_casc VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, small Vdsat
-xsource_ion1 ion_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
-xsource_ion2 ion_casc VBP ion_mid VDD sky130_fd_pr__pfet_01v8 w=42 l=14 as=12.18 ad=12.18 ps=84.58 pd=84.58 $ 2 x 42/14 = 1176 um2 for 0.07% and low 1/f
 xcascode_ion ION VCASP ion_casc VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, small Vdsat
 
 * WIRE LOADS
