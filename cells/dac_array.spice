@@ -24,6 +24,8 @@ cwire_vg VG VSS 0.3p $ gate line across the 4 x 4 array
 cwire_iop IOP VSS 0.15p $ virtual-ground route to INT1
 cwire_ion ION VSS 0.15p $ virtual-ground route to INT1
 cwire_vcasn VCASN VSS 0.1p $ cascode gate line
+cwire_vbp VBP VSS 0.1p $ source gate line
+cwire_vcasp VCASP VSS 0.1p $ source cascode gate line
 .ends dac_array
 
 .subckt dac_unit VSS VG VCASN D DB IOP ION
@@ -40,7 +42,7 @@ xswitchp IOP D tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 p
 xswitchn ION DB tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low Vt for gate drive at ss_cold
 .ends dac_unit
 
-* Half-unit cells at the array corners, all terminals tied off.
+* DUMMY HALF CELL
 .subckt dac_dummy VSS
 xsink0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ edge of the unit array
 xsink1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ edge of the unit array
