@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -45,9 +46,19 @@ def record_codes(arguments):
     return codes, VOLT_SAMPLES_PER_X1_VOLT * (x1[1] - x1[0])
 
 
+def cpu_per_cycle(log, record_end):
+    """CPU seconds of one clock cycle, from the transient time that ngspice's rusage wrote to the log."""
+    match = re.search(r"Transient analysis time = ([0-9.eE+-]+)", log.read_text() if log.is_file() else "")
+    if not match:
+        raise RecordError(f"{log}: no transient analysis time")
+    return float(match[1]) / (record_end / PERIOD)
+
+
 def tone(arguments):
     codes, step = record_codes(arguments)
     result = in_band_sndr(code_volts(codes), CLOCK_HZ, arguments.tone_hz, step)
+    record_end = arguments.first_edge + (arguments.count + 0.5) * PERIOD
+    print(f"cpu_s_per_cycle = {cpu_per_cycle(run_folder() / 'run.log', record_end):.3f}")
     print(f"sndr_db = {result['sndr_db']:.2f}")
     print(f"signal_dbfs = {20 * np.log10(result['signal_v'] / 0.8):.2f}")
     print(f"record_cycles = {codes.size}")

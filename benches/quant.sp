@@ -2,15 +2,27 @@
 
 .include $ROOT/levels/quant.spice
 
+* Decisions near the threshold need node voltages well under a millivolt, which the default reltol of 1e-3 does not give.
+.option reltol=1e-4
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vquant vdd_quant 0 {vdd}
 
 * LADDER CURRENT
-* The reference mirror stands in for the bias block's ladder output.
-iladder mirror 0 16u
-xmirror_ref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ long channel for a flat output current
-xmirror_out itop mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ matched to xmirror_ref
+* The bias block forces VREF across R_b and scales the current to 16 uA, so the bench does the same with a copy of R_b (8 unit segments).
+vreference reference 0 {vref}
+vsense reference rb0 0
+xrb0 rb0 rb1 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb1 rb1 rb2 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb2 rb2 rb3 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb3 rb3 rb4 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb4 rb4 rb5 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb5 rb5 rb6 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb6 rb6 rb7 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb7 rb7 0 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+fladder vdd feed vsense 0.888889
+xladder_feed itop 0 feed vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ output device of the bias block's ladder mirror
 
 * CLOCK
 vclock clock_in 0 pulse({vdd} 0 194.8125n 1n 1n 194.3125n 390.625n)

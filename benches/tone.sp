@@ -16,6 +16,6 @@ vinn inn_source 0 sin({vref} -0.2 1k)
 save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
 tran 48.828125n 1017.5u
 wrdata record.txt v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
-rusage totaltime
+rusage all
 .endc
 .end

@@ -11,10 +11,26 @@ vinp inp_source 0 {vref}
 vinn inn_source 0 {vref}
 
 .options interp
+* The DAC current is the sum of the seven unit sinks' bottom devices, which the cascodes shield from the steering edges.
 .control
-save v(dv) v(xdut.rst_int) v(vddb) i(vdd) IDAC_DEVICES
+save v(dv) v(xdut.rst_int) v(vddb) i(vdd)
+save @m.xdut.xdac.xunit0.xsink7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xdac.xunit1.xsink7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xdac.xunit2.xsink7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xdac.xunit3.xsink7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xdac.xunit4.xsink7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xdac.xunit5.xsink7.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xdac.xunit6.xsink7.msky130_fd_pr__nfet_01v8[id]
 tran 12.20703125n 42u
-let idac = IDAC_SUM
+
+let idac = 0*v(dv)
+let idac = idac + @m.xdut.xdac.xunit0.xsink7.msky130_fd_pr__nfet_01v8[id]
+let idac = idac + @m.xdut.xdac.xunit1.xsink7.msky130_fd_pr__nfet_01v8[id]
+let idac = idac + @m.xdut.xdac.xunit2.xsink7.msky130_fd_pr__nfet_01v8[id]
+let idac = idac + @m.xdut.xdac.xunit3.xsink7.msky130_fd_pr__nfet_01v8[id]
+let idac = idac + @m.xdut.xdac.xunit4.xsink7.msky130_fd_pr__nfet_01v8[id]
+let idac = idac + @m.xdut.xdac.xunit5.xsink7.msky130_fd_pr__nfet_01v8[id]
+let idac = idac + @m.xdut.xdac.xunit6.xsink7.msky130_fd_pr__nfet_01v8[id]
 wrdata wake.txt v(dv) idac
 
 let half = v(vddb)[0]/2

@@ -19,3 +19,10 @@ vpd pd_source 0 pwl(0 0 {tpd} 0 {tpd + 1n} {vdd} {tpd_again} {vdd} {tpd_again + 
 xdrive vddb clk_source pd_source clk pd dout2 dout1 dout0 dv drive
 
 xdut vdd 0 inp inn vref clk pd dout2 dout1 dout0 dv hoamod
+
+* SOLVER
+* A breakpoint just after every clock edge keeps the step short while the kit flip-flops switch. With long
+* steps there, the trapezoidal rule flipped counter and reset flops that should have held.
+vbreak breakpoints 0 pulse(0 1 {tpd + tclk/2 + 0.3n} 0.3n 0.3n 1n {tclk/2})
+rbreak breakpoints 0 1k
+.options klu

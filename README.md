@@ -1,0 +1,91 @@
+# HOAMOD
+
+HOAMOD is a continuous-time delta-sigma ADC hard macro on SKY130 for one ECG and heart-sound channel of a
+wearable cardiac patch. It is a second-order feed-forward modulator clocked at 2.56 MHz, with a 3-bit flash
+quantizer and an NRZ current-steering DAC that returns its charge straight into the virtual ground of the first
+integrator. It resolves 0.5 Hz to 10 kHz (oversampling ratio 128), powers down between bursts and wakes up in a
+fixed, checked time. There is no dynamic element matching, so the DAC's unit matching alone sets its linearity.
+
+```
+          R_in    +-----------+        +-----------+        +---------+   y   +-----------+  T[6:0]
+ INP/N --/\/\--+--| INT1 ota1 |--x1-+--| INT2 ota2 |--x2-+--| SUMMER  |------>| 7x DDA    |--------+
+         |     |  | C1, reset |     |  | C2, reset |     |  | ota_sum |       | StrongARM |        |
+         |     |  +-----------+     +------------------------>| R_c1,c2 |       | + SR latch|        |
+         +---------------------------------(R_u feed-in)---->|         |       +-----------+        |
+               |                                              +---------+     ladder taps           |
+               | i_dac (NRZ)     +-----------+   D/DB[6:0]   +------------+  CLK fall: retime       |
+               +-----------------| DAC array |<--------------| DAC driver |<-----------------------+
+                                 | 7 units   |  cross-coupled| 7 flops    |--Q[6:0]--> CTRL --> DOUT[2:0], DV
+ VREF --> BIAS (VREF across R_b, PD) --> DAC gate line, OTA and ladder currents   CTRL --> RST_INT
+```
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | one supply for the analog blocks and the logic |
+| INP, INN | input | 0.9 V common mode | full scale 1.6 V peak-to-peak differential, 2·(R_in ∥ R_u) = 80 kΩ differential input resistance |
+| VREF | input | 0.9 V | reference, gates only; sets full scale and the common mode |
+| CLK | input | VDD logic | 2.56 MHz, 50 % duty; may stop while PD is high |
+| PD | input | VDD logic | high: every bias off, integrators in reset, DV low, asynchronously; must be high while VDD ramps |
+| DOUT[2:0] | output | VDD logic | code 0 to 7, changes after the rising edge; code k stands for (2k − 7)/7 × 0.8 V |
+| DV | output | VDD logic | high once the loop has settled after wake-up |
+
+## Design
+
+- **Loop.** x1 = ∫(u − v), x2 = ∫x1 and y = 0.5·(u + x1 + 0.714·x2) at the quantizer. With R_in = 50 kΩ,
+  C1 = 10 pF, R2 = 200 kΩ and C2 = 5 pF the loop coefficients are k1 = 0.78·fs and k2 = 0.22·fs². They were
+  chosen in a behavioural loop with the half-period DAC delay included, where the loop stays stable for RC from
+  0.6 to 1.6 times nominal.
+- **Quantizer timing.** The comparators decide on the rising edge. The DAC drivers retime their SR-latch outputs
+  on the falling edge, so the excess loop delay is exactly half a period at every corner.
+- **DAC.** Seven cascoded NMOS unit sinks of 2.29 µA (about 2000 µm² of gate each, a series stack of eight
+  13/19 devices) are steered out of the INT1 virtual grounds by low-Vt NMOS pairs. Cross-coupled drivers keep
+  the crossing of D and DB high, so one switch of a pair is always on. PMOS cascoded sources of 3.5 units feed
+  each side.
+- **Bias.** An amplifier forces VREF across R_b, which is 21 segments of the same res_high_po unit as R_in, and
+  drives the DAC gate line itself through replica units. The unit current is therefore 0.8 V/(7·R_in) over
+  process and temperature, and the modulator gain tracks.
+- **OTAs.** All three are fully differential two-stage Miller OTAs with nfet_01v8 input pairs and continuous-time
+  CMFB through res_high_po sensing. Small start-up sinks on the first-stage outputs lift outputs that wake up at
+  VSS with the input pair off.
+- **Control.** `rtl/hoamod_ctrl.sv` holds the integrators in reset for 20 cycles after PD falls, waits 16 more and
+  raises DV (38 cycles, 14.8 µs). PD clears the synchroniser, counter, DV and DOUT asynchronously and asserts
+  RST_INT. It also encodes the thermometer code into DOUT. `make` synthesises it onto sky130_fd_sc_hd with Yosys,
+  and the whole-circuit benches simulate that netlist on the kit's transistors.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build machine. It runs every bench of
+`signoff/hoamod.toml` at the corners of the lock and holds each figure to the specification's limits, which
+`signoff/hoamod.limits.toml` holds as an exact copy of the locked file. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
+with its reason and best figure.
+
+Set up and run the sign-off, then the tests:
+
+```
+make && signoff run signoff/hoamod.toml
+make test
+```
+
+`.ci/run` does both from a clean clone, installs the Python packages it needs and prints the open items and its
+wall time.
+
+## Benches
+
+RUN_TIMES
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `cells/` | leaf blocks, one subcircuit a file |
+| `levels/` | integrators, summer network, quantizer and the top level `hoamod` |
+| `rtl/`, `scripts/` | control logic, its synthesis script and the netlister to SPICE |
+| `benches/` | ngspice decks and the post-processing of the whole-circuit records |
+| `model/` | code that turns DOUT into codes, SNDR, input estimates and settling times |
+| `tests/` | pytest tests of `model/`; inputs that we wrote are in `tests/cases/` |
+| `doc/` | design review table and design failures |
