@@ -1,0 +1,90 @@
+# Design failures
+
+Each entry says what was seen, its cause, its fix and the run that shows the fix. Runs named as
+`signoff sim CONFIG BENCH` used scratch configurations that list the same cells and benches as
+`signoff/hoamod.toml`.
+
+## OTAs, integrators and summer
+
+### Output common mode 0.1 V high
+- Seen: the first ota1 cut settled its outputs at 0.999 V at tt (bench ota1, op).
+- Cause: the CMFB pair (2/2) needed 0.79 V of Vgs, so its tail sat at 0.11 V in triode and the pair could not deliver the diode current that the loads required.
+- Fix: mirrors at L = 1, a wider CMFB pair with a split tail and a source degeneration resistor. The ota1 outputs now settle at 0.910 V (ota2 0.922 V, ota_sum 0.934 V at tt).
+
+### First stage near the input pair's source
+- Seen: with a 40/0.5 output PMOS the first-stage outputs sat at 0.67 V at tt. A diode check showed pfet_01v8 Vsg of 1.21 V (40/0.5, 70 uA) and 1.43 V (24/3, 30 uA) at ss_cold and 1.7 V.
+- Cause: the pfet_01v8 threshold is near 1 V, so little headroom is left for the nfet input pair, its tail and the CMFB pair under the PMOS diodes.
+- Fix: output PMOS wide and short (100/0.25 in ota1), loads and CMFB diodes at L = 2 in weak inversion. The tail margin at ss_cold is now 132 mV (ota1), 110 mV (ota2) and 80 mV (ota_sum).
+
+### Summer common-mode margin 44 deg
+- Seen: summer.cm_pm_deg = 44.0 at tt (bench summer).
+- Cause: the 200 kOhm sense resistors at w = 1.41 are 867 um long, and their substrate capacitance put a pole near 6 MHz at cmsense, close to the 5.2 MHz CM crossover.
+- Fix: sense resistors at w = 0.35 (200 um) and 40 kOhm of CMFB degeneration in ota_sum. summer.cm_pm_deg = 60.5 at tt, 54.1 at ff_hot.
+
+### Summer latched low after wake-up
+- Seen: at ss_cold with inputs and outputs starting at VSS, an ota_sum without start-up sinks held y at 6 mV common mode 11 us after PD fell (bench summer_wake, sinks removed in a scratch copy).
+- Cause: with y at VSS the virtual grounds sit near 0.52 V, the cold nfet pair is off, and the CMFB can only turn the first-stage loads off, which leaves the output PMOS off.
+- Fix: a small NMOS sink on each first-stage output pulls it low once the loads are off, so the output PMOS lifts y. summer_wake now reaches 0.8 V within 1.8 us of PD falling at ss_cold and ends at 0.942 V.
+
+### Phase margin read as 436 deg
+- Seen: ota2.cm_pm_deg = 435.8 at ss_cold.
+- Cause: the open CM loop of ota2 has a lightly damped pole pair near 12 kHz at ss_cold, and the unwrapped phase slipped by 360 deg across it.
+- Fix: the benches take the principal phase at the crossover and count a positive phase as a negative margin. ota2.cm_pm_deg = 75.8 at ss_cold.
+
+## Bias and DAC array
+
+### DAC common-mode sources out of headroom
+- Seen: the first-cut sources (two 42/14 pfet_01v8 in series, W/L 1.5) needed VBP = 0.31 V for 8 uA at tt, a Vsg of 1.49 V, and never reached 8 uA at ss_cold.
+- Cause: pfet_01v8 |Vth| is 1.06 V at tt and 1.14 V at ss_cold for long devices, so W/L 1.5 leaves no overdrive room.
+- Fix: one 100/16 device a side (1600 um2, W/L 6). Source margin is now 216 mV and cascode margin 285 mV at ss_cold.
+- Run: scratch unit characterisation at tt, ss_cold and ff_hot, then `signoff sim build/dev/bias.toml dac --corner ss_cold --samples 0`.
+
+### Bias loop phase limited by the unit stack
+- Seen: pm_deg = 41 at 455 kHz. The transfer from VG to the replica drain had already lost 45 degrees at 300 kHz.
+- Cause: the 8 x 13/19 sink stack is a 152 um channel with f_T near 130 kHz, so its drain current lags VG by a distributed delay.
+- Fix: amplifier tail cut from 5 Iu to 3 Iu. pm_deg is now 52 at tt and 46 at ss_cold.
+- Run: `signoff sim build/dev/bias.toml bias --corner tt`.
+
+### Start-up overshoot from a kick released on the sense node
+- Seen: VG reached 1.42 V and the sense node 1.7 V after PD fell, and settle_us was 20.
+- Cause: the kick was released when the R_b voltage rose, and that voltage lags VG by about 1 us through the stack.
+- Fix: a comparator releases the kick when VG passes VREF + 50 mV, and a NAND keeps it off once the R_b current flows. settle_us is now 4.4 at tt.
+- Run: `signoff sim build/dev/bias.toml bias --corner tt`.
+
+### Cascode line held the loop at zero current
+- Seen: with VG kicked to 1 V the replica carried no current for about 1 us.
+- Cause: VCASN was fed only from the loop current, so it stayed low while the loop waited for the replica.
+- Fix: the kick also lifts VCASN, and 4 pF on VCASN holds it until the loop current arrives.
+- Run: `signoff sim build/dev/bias.toml bias --corner tt`.
+
+### Source gate line slewing corrupted the settling figure
+- Seen: the unit current drifted by 10% for 5 us after VG had settled.
+- Cause: VBP (about 20 pF) slewed from VDD with one Iu, and its displacement current entered the VDD and hold-source currents used to measure Iu.
+- Fix: the VBP branch now copies a whole DAC source at 3.5 Iu, the kick pulls VBP down, and the bench takes Iu from the difference of the two hold currents at code 7.
+- Run: `signoff sim build/dev/bias.toml bias --corner tt`.
+
+### No operating point at ss_cold
+- Seen: every deck with the bias block failed its operating point at ss_cold, with NaN on every node.
+- Cause: the kit nfet_01v8 at w = 0.42, l = 20 returns NaN in triode at ss (the comparator tail). The same device is fine at tt and ff_hot, and w = 0.5 is fine everywhere.
+- Fix: the comparator tail is 0.5/20.
+- Run: `signoff sim build/dev/bias.toml bias --corner ss_cold`.
+
+### Power-down current of 21 uA at ff_hot
+- Seen: pd_idd_na = 21526 at ff_hot.
+- Cause: the comparator output floated with its tail off, and the inverter behind it conducted. With that fixed, short-channel PMOS leakage still gave 18 nA per logic gate.
+- Fix: a PD pull-up on the comparator output, and l = 0.5 for every logic and PD-switch PMOS. The DC power-down current at ff_hot is 0.3 nA.
+- Run: `signoff sim build/dev/bias.toml bias --corner ff_hot`.
+
+### Common-mode source current 18% high
+- Seen: 9.41 uA per DAC source at tt against 7.92 uA expected.
+- Cause: the 3.5 Iu sink (w = 7) and the reference diode (w = 2) differ in narrow-width threshold.
+- Fix: every NMOS and PMOS ratio in the bias block is built from repeated unit devices. The source current is now 7.93 uA.
+- Run: scratch operating point at tt.
+
+## Whole circuit
+
+### Control flops flipped in the whole-circuit run
+- Seen: on transistors the wake-up counter jumped from 11 to 8 and RST_INT pulsed low at falling clock edges, while the gate-level netlist counted correctly in Icarus.
+- Cause: the trapezoidal rule took steps of several nanoseconds across the internal transitions of the kit flip-flops. Tighter tolerances everywhere (trtol 1, or a 5 ns step limit) removed the flips but cost two to three times the CPU time.
+- Fix: a breakpoint source 0.3 ns to 1.9 ns after every clock edge in the whole-circuit harness keeps the steps short only where the flops switch, and KLU is the solver. The counter, RST_INT (released after 22 edges) and DV (38 edges) are then correct.
+- Run: scratch decks of the control logic alone and of the whole circuit at tt with each solver setting.
