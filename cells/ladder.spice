@@ -30,12 +30,21 @@ xquarter1 bq q1 VSS sky130_fd_pr__res_high_po w=1.41 l=14.3 $ unit segment, one 
 xquarter2 q1 q2 VSS sky130_fd_pr__res_high_po w=1.41 l=14.3 $ unit segment, one unit parallel to three
 xquarter3 q2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.3 $ unit segment, one unit parallel to three
 
+* TAP DECOUPLING
+xdecouple0 T0 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF takes the charge of the held gates when the comparators reconnect
+xdecouple1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF takes the charge of the held gates when the comparators reconnect
+xdecouple2 T2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF takes the charge of the held gates when the comparators reconnect
+xdecouple3 T3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF takes the charge of the held gates when the comparators reconnect
+xdecouple4 T4 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF takes the charge of the held gates when the comparators reconnect
+xdecouple5 T5 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF takes the charge of the held gates when the comparators reconnect
+xdecouple6 T6 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF takes the charge of the held gates when the comparators reconnect
+
 * WIRE LOADS
-cwire0 T0 VSS 20f $ tap route to two comparators
-cwire1 T1 VSS 20f $ tap route to two comparators
-cwire2 T2 VSS 20f $ tap route to two comparators
-cwire3 T3 VSS 20f $ tap route to two comparators
-cwire4 T4 VSS 20f $ tap route to two comparators
-cwire5 T5 VSS 20f $ tap route to two comparators
-cwire6 T6 VSS 20f $ tap route to two comparators
+cwire0 T0 VSS 20f $ tap route to two comparator inputs
+cwire1 T1 VSS 20f $ tap route to two comparator inputs
+cwire2 T2 VSS 20f $ tap route to two comparator inputs
+cwire3 T3 VSS 20f $ tap route to two comparator inputs
+cwire4 T4 VSS 20f $ tap route to two comparator inputs
+cwire5 T5 VSS 20f $ tap route to two comparator inputs
+cwire6 T6 VSS 20f $ tap route to two comparator inputs
 .ends ladder

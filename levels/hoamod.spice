@@ -37,12 +37,7 @@ xclk_dac CLK VSS VSS VDD VDD clk_dac sky130_fd_sc_hd__clkbuf_4
 xclk_ctrl CLK VSS VSS VDD VDD clk_ctrl sky130_fd_sc_hd__clkbuf_1
 
 * WIRE LOADS
-cwire_clk_quant clk_quant VSS 60f   $ seven comparator clock pins along the flash
-cwire_clk_dac clk_dac VSS 60f       $ seven drivers beside the DAC array
-cwire_yp yp VSS 40f                 $ summer output across the flash
-cwire_yn yn VSS 40f
-cwire_x1p x1p VSS 30f               $ INT1 to INT2 and summer
-cwire_x1n x1n VSS 30f
-cwire_vgp vgp VSS 50f               $ virtual ground to the DAC array
-cwire_vgn vgn VSS 50f
+* The quantizer, integrator and DAC levels carry the loads of their own routes.
+cwire_clk_dac clk_dac VSS 60f $ clock along the seven drivers beside the DAC array
+cwire_clk_ctrl clk_ctrl VSS 20f $ clock to the control logic
 .ends hoamod
