@@ -2,7 +2,7 @@
 
 Each entry says what was seen, its cause, its fix and the run that shows the fix. Runs named as
 `signoff sim CONFIG BENCH` used scratch configurations that list the same cells and benches as
-`signoff/hoamod.toml`.
+`signoff/hoamod.toml`. Paths under `build/` are scratch decks and configurations, which are not kept.
 
 ## OTAs, integrators and summer
 
@@ -80,6 +80,44 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Cause: the 3.5 Iu sink (w = 7) and the reference diode (w = 2) differ in narrow-width threshold.
 - Fix: every NMOS and PMOS ratio in the bias block is built from repeated unit devices. The source current is now 7.93 uA.
 - Run: scratch operating point at tt.
+
+## Quantizer and DAC driver
+
+### Comparator hysteresis from the SR latch load
+- Seen: a single comparator on a rising ramp flipped only at +11.5 mV of input (tt), with no mismatch.
+- Cause: the NAND SR latch loaded the StrongARM latch nodes directly, and the gate whose output was about to switch gave its input node a Miller load that the other node lacked, so the previous decision was favoured.
+- Fix: two minimum inverters between each latch node and the SR latch. The threshold moved to within one 0.5 mV ramp step of zero.
+- Run: single-comparator ramp deck in build/quant_scratch/one (c1.sp), tt.
+
+### Decisions scattered near the threshold
+- Seen: within +-1.5 mV of the threshold the decisions toggled at random from cycle to cycle in a noise-free transient.
+- Cause: ngspice's default reltol of 1e-3 lets node voltages err by about a millivolt, which the regenerative latch amplifies.
+- Fix: `.option reltol=1e-4` in the quant bench. The decisions are then monotonic in the input.
+- Run: build/quant_scratch/one (c3.sp), tt.
+
+### Kickback through the shared summer output and ladder taps
+- Seen: in the first quant bench, comparators 4 to 6 never went high and comparators 0 to 2 flipped more than 100 mV away from their thresholds, while comparator 3 was exact (tt).
+- Cause: each decision pulls the gates of its input pairs by tens of femtocoulombs. The summer output (1 kOhm) and the taps are shared, so the six comparators that decide early disturb the one that is still resolving, by an amount that grows with (j - 3).
+- Fix: NMOS sampling switches and 50 fF hold capacitors on the four inputs of every comparator, opened one inverter delay before the tail turns on. Thresholds came within 8 mV, and 1 pF of tap decoupling was no longer needed (0.2 pF kept).
+- Run: build/signoff/quant.sim.quant (quant bench, tt, first two runs).
+
+### Threshold gain error from the ladder common mode
+- Seen: with the kickback fixed, the threshold errors still grew linearly from 0 at comparator 3 to +-7 mV at comparators 0 and 6 (tt).
+- Cause: the bench mirror fed 15.93 uA, so the tap common mode sat 3.9 mV below 0.9 V. A differential-difference pair converts a common-mode difference between its two pairs into a threshold error, because the gm of a pair at 0.73 V and at 1.07 V differ.
+- Fix: the bench feeds exactly 16 uA through a PMOS cascode. The bias block's ladder current must be accurate to about 0.1 % to keep this error near 1 mV.
+- Run: build/quant_scratch/one (w0_li.sp with ideal taps gives 0 mV), quant bench at tt.
+
+### Held refs lagging at ss_cold
+- Seen: at ss_cold the errors of comparators 0 and 6 rose to +5.5 and +7.5 mV while the others stayed within 1.5 mV.
+- Cause: the NMOS-only sampling switches pass 1.07 V with little gate drive at 1.7 V and -20 C, so the held gates at the top of the range did not recover from the previous decision's kick before the next sample.
+- Fix: a PMOS half in parallel with each switch, driven by CLK so that it opens before the NMOS half. The errors at ss_cold fell to within 2.1 mV.
+- Run: build/signoff/quant_ss (quant bench, ss_cold).
+
+### Leakage with the clock stopped
+- Seen: with CLK held low at ff_hot, seven comparators drew 0.39 uA and seven drivers 0.43 uA, most of the 1 uA power-down limit of the whole macro.
+- Cause: devices of L = 0.15 um leak about 10 nA per um of width at ff, 1.9 V and 70 C, and every inverter, latch and clock buffer holds some of them off with the full supply across.
+- Fix: L = 0.3 um for every device that was at minimum length. Both groups then drew about 1 nA in total, and the whole circuit's `pd` bench at ff_hot fell from 1.36 uA to 0.069 uA.
+- Run: build/quant_scratch/one (leak.sp, leak_L0.3.sp), ff_hot.
 
 ## Whole circuit
 
