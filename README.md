@@ -19,7 +19,26 @@ fixed, checked time. There is no dynamic element matching, so the DAC's unit mat
  VREF --> BIAS (VREF across R_b, PD) --> DAC gate line, OTA and ladder currents   CTRL --> RST_INT
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic, simulated with junction areas and estimated wire loads. No
+extracted layout exists yet, and the rows of the model, the logic flow and the planted faults are open
+(`signoff/pending`). The table is copied from `spec/table.md` of
+`signoff sim --out build/signoff/blocks signoff/hoamod.toml ota1 ota2 summer summer_wake bias`
+(2026-12-23, all three corners).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| First-OTA phase margin, loaded | at least 55 | 90.701 | deg | ff_hot | 90.701 | 115.39 | met on the schematic |
+| First-OTA common-mode loop phase margin, loaded | at least 45 | 60.033 | deg | ff_hot | 60.033 | 72.26 | met on the schematic |
+| Second-OTA phase margin, loaded | at least 45 | 91.275 | deg | ff_hot | 91.275 | 107.04 | met on the schematic |
+| Second-OTA common-mode loop phase margin, loaded | at least 45 | 68.174 | deg | ff_hot | 68.174 | 75.808 | met on the schematic |
+| Summing amplifier phase margin, loaded by the quantizer | at least 45 | 61.127 | deg | tt | 61.127 | 61.962 | met on the schematic |
+| Summing amplifier common-mode loop phase margin | at least 45 | 54.086 | deg | ff_hot | 54.086 | 65.702 | met on the schematic |
+| Bias regulation loop phase margin | at least 45 | 46.104 | deg | ss_cold | 46.104 | 57.254 | met on the schematic |
+| Bias start-up with the DAC array as its load: power-down release or supply ramp to DAC current within 0.5% | at most 7.5 | 5.0974 | us | ff_hot | 4.2785 | 5.0974 | met on the schematic |
+| Summer output common mode 10.9 us after PD falls, inputs and outputs starting at VSS | at least 0.8, at most 1 | 0.94198 | V | ss_cold | 0.92795 | 0.94198 | met on the schematic |
+| Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.23557 | % | ff_hot | -0.23557 | -0.16839 | met on the schematic |
 
 ## Ports
 
@@ -76,7 +95,11 @@ wall time.
 
 ## Benches
 
-RUN_TIMES
+Whole-circuit runs cost more than the 0.6 s of CPU a clock cycle that the plan budgeted. Scratch runs at tt
+took 1.4 to 1.7 s a cycle, most of it in the kit's standard cells of the control logic and in the
+transistor-level flip-flops of the DAC drivers, whose edges need short steps. The record lengths were kept
+(2560 codes for the tone, 200 codes after DV for offset and mean code), so the tone bench is the longest
+run of CI.
 
 ## Layout
 
