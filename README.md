@@ -56,8 +56,9 @@ extracted layout exists yet, and the rows of the model, the logic flow and the p
 
 - **Loop.** x1 = ∫(u − v), x2 = ∫x1 and y = 0.5·(u + x1 + 0.714·x2) at the quantizer. With R_in = 50 kΩ,
   C1 = 10 pF, R2 = 200 kΩ and C2 = 5 pF the loop coefficients are k1 = 0.78·fs and k2 = 0.22·fs². They were
-  chosen in a behavioural loop with the half-period DAC delay included, where the loop stays stable for RC from
-  0.6 to 1.6 times nominal.
+  chosen with a behavioural loop script, kept outside the repository, that includes the half-period DAC delay.
+  In it the loop stayed stable for RC from 0.6 to 1.6 times nominal. The Python model that will carry this
+  check (`model.msa_dbfs`) is not built yet.
 - **Quantizer timing.** The comparators decide on the rising edge. The DAC drivers retime their SR-latch outputs
   on the falling edge, so the excess loop delay is exactly half a period at every corner.
 - **DAC.** Seven cascoded NMOS unit sinks of 2.29 µA (about 2000 µm² of gate each, a series stack of eight
