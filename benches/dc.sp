@@ -13,7 +13,7 @@ vinn inn_source 0 {vref - 0.4*vin_fs}
 .options interp
 .control
 save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
-tran 48.828125n 95.6u
+tran 48.828125n 95.6u 0 200n
 wrdata record.txt v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
 .endc
 .end

@@ -12,7 +12,7 @@ vinn inn_source 0 {vref}
 
 .control
 save v(dv) i(vdd)
-tran 50n 44u
+tran 50n 44u 0 200n
 meas tran idd_avg avg i(vdd) from=34u to=44u
 let idd_ua = -1e6*idd_avg
 echo idd_ua = $&idd_ua

@@ -14,7 +14,7 @@ vinn inn_source 0 sin({vref} -0.2 1k)
 .options interp
 .control
 save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
-tran 48.828125n 1017.5u
+tran 48.828125n 1017.5u 0 200n
 wrdata record.txt v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
 rusage all
 .endc

@@ -21,7 +21,7 @@ save @m.xdut.xdac.xunit3.xsink7.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xdac.xunit4.xsink7.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xdac.xunit5.xsink7.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xdac.xunit6.xsink7.msky130_fd_pr__nfet_01v8[id]
-tran 12.20703125n 42u
+tran 12.20703125n 42u 0 200n
 
 let idac = 0*v(dv)
 let idac = idac + @m.xdut.xdac.xunit0.xsink7.msky130_fd_pr__nfet_01v8[id]

@@ -25,4 +25,6 @@ xdut vdd 0 inp inn vref clk pd dout2 dout1 dout0 dv hoamod
 * steps there, the trapezoidal rule flipped counter and reset flops that should have held.
 vbreak breakpoints 0 pulse(0 1 {tpd + tclk/2 + 0.3n} 0.3n 0.3n 1n {tclk/2})
 rbreak breakpoints 0 1k
-.options klu
+* Between edges the decks let the step grow to 200 ns, and vntol and abstol are ten times the defaults,
+* which took a quarter off the CPU time of a cycle with the same codes.
+.options klu vntol=1e-5 abstol=1e-11

@@ -126,3 +126,9 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Cause: the trapezoidal rule took steps of several nanoseconds across the internal transitions of the kit flip-flops. Tighter tolerances everywhere (trtol 1, or a 5 ns step limit) removed the flips but cost two to three times the CPU time.
 - Fix: a breakpoint source 0.3 ns to 1.9 ns after every clock edge in the whole-circuit harness keeps the steps short only where the flops switch, and KLU is the solver. The counter, RST_INT (released after 22 edges) and DV (38 edges) are then correct.
 - Run: scratch decks of the control logic alone and of the whole circuit at tt with each solver setting.
+
+### Whole-circuit cycle far over its CPU budget
+- Seen: a whole-circuit clock cycle cost 2.2 s of CPU at tt in the first runs, against the 0.6 s budget, so the 2560-code tone alone would take 95 minutes.
+- Cause: about 1,400 BSIM4 devices, most of them in the kit cells of the control logic and in the transistor-level flip-flops of the DAC drivers, at about 100 time points and five Newton iterations a cycle.
+- Fix: KLU, steps up to 200 ns between clock edges, and vntol and abstol ten times the defaults. A cycle then cost 1.4 to 1.7 s in scratch runs at tt. The record lengths were kept, so the budget is still missed.
+- Run: scratch whole-circuit decks of 24 us at tt with each setting, which all gave the same codes.
