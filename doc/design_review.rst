@@ -74,7 +74,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - At ss_cold the summer wakes with its inputs and outputs at VSS. Its input pair is off, the first-stage CMFB cannot act through it, and both outputs can stay near 0 V after the inputs return to 0.9 V.
      - major
      - a small NMOS start-up sink on each first-stage output of every OTA pulls that node low once the CMFB has turned the loads off, so the output PMOS lifts the outputs even with the pair cut off
-     - ``summer_wake`` bench (inputs and outputs from VSS at every corner) and its rows ``summer_wake_cm`` and ``summer_wake_gain``; without the sinks the output common mode stayed at 6 mV at ss_cold
+     - ``summer_wake`` bench (inputs and outputs from VSS at every corner) and its rows ``summer_wake_cm`` and ``summer_wake_gain``; without the sinks the output common mode stayed at 6 mV at ss_cold. A scratch whole-circuit wake-up at ss_cold, with INP and INN rising from VSS after PD falls, gave codes 3 and 4 after DV (mean 1.8 mV); that run is not in CI
    * - S2
      - A one-period tone record leaks the difference of INT1's end states into every in-band bin (about 62 dB for a perfect loop), and a Hann window discards the second harmonic with the tone.
      - major
