@@ -96,6 +96,23 @@ wall time.
 
 ## Benches
 
+| Bench | What it runs | Figures read by rows |
+|---|---|---|
+| `ota1`, `ota2`, `summer` | loop gain and CMFB loop gain broken in place with the real networks and loads (ac) | `pm_deg`, `cm_pm_deg`; also `tail_margin_mv`, `gbw_mhz`, `a0_db` |
+| `summer_wake` | summer waking at PD release with its inputs and outputs starting at VSS (tran) | `ycm_v`, `ydiff_gain_err_pct` |
+| `bias` | regulation loop gain with the DAC gate line as load; start-up after PD and after a supply ramp | `pm_deg`, `settle_us` |
+| `dac` | unit currents into held virtual grounds, 30 mismatch seeds a corner | `dev_pct`; also each stack device's VDS − Vdsat |
+| `quant`, `driver` | ladder, thresholds and decision delay of the seven comparators; crossing of D and DB | `delay_ns`, `thr0_err_mv`, `thr6_err_mv`, `crossing_v` |
+| `wakeup` | whole circuit from PD release with the clock stopped before it | `t_us`, `idd_ma` |
+| `pd` | whole circuit running, then PD high and CLK stopped low | `idd_ua`, and `dv_v` |
+| `offset`, `dc` | whole circuit at zero and at −0.5, 0, +0.5 FS, 200 codes after DV, 5 mismatch seeds for offset | `vos_mv`, `err_pct` |
+| `tone` | whole circuit, −6 dBFS 1 kHz, 2560 coherent codes after DV, typical only | `sndr_db`; also `cpu_s_per_cycle` |
+
+The offset, mean code and SNDR are computed by `benches/post.py` with the code in `model/`. Input estimates
+are the plain mean of the codes with the charge that INT1 gained over the record added, which removes the
+truncation error of a short record. The SNDR uses a rectangular window on the coherent record with the same
+charge term added to the first code, and counts every in-band bin but the tone as noise and distortion.
+
 Whole-circuit runs cost more than the 0.6 s of CPU a clock cycle that the plan budgeted. Scratch runs at tt
 took 1.4 to 1.7 s a cycle, most of it in the kit's standard cells of the control logic and in the
 transistor-level flip-flops of the DAC drivers, whose edges need short steps. The record lengths were kept
