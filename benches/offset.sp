@@ -10,7 +10,6 @@ HOAMOD input-referred offset, zero input, 200 codes after DV
 vinp inp_source 0 {vref}
 vinn inn_source 0 {vref}
 
-.options interp
 .control
 save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
 tran 48.828125n 95.6u 0 200n

@@ -11,7 +11,6 @@ HOAMOD -6 dBFS 1 kHz tone, 2560 coherent codes after DV
 vinp inp_source 0 sin({vref} 0.2 1k)
 vinn inn_source 0 sin({vref} -0.2 1k)
 
-.options interp
 .control
 save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n)
 tran 48.828125n 1017.5u 0 200n

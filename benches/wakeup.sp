@@ -10,7 +10,6 @@ HOAMOD wake-up from power-down with the clock stopped before PD falls, zero inpu
 vinp inp_source 0 {vref}
 vinn inn_source 0 {vref}
 
-.options interp
 * The DAC current is the sum of the seven unit sinks' bottom devices, which the cascodes shield from the steering edges.
 .control
 save v(dv) v(xdut.rst_int) v(vddb) i(vdd)

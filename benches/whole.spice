@@ -26,5 +26,6 @@ xdut vdd 0 inp inn vref clk pd dout2 dout1 dout0 dv hoamod
 vbreak breakpoints 0 pulse(0 1 {tpd + tclk/2 + 0.3n} 0.3n 0.3n 1n {tclk/2})
 rbreak breakpoints 0 1k
 * Between edges the decks let the step grow to 200 ns, and vntol and abstol are ten times the defaults,
-* which took a quarter off the CPU time of a cycle with the same codes.
+* which took a quarter off the CPU time of a cycle with the same codes. The decks write the simulator's own
+* time points, because interpolated output overshot by volts across those long steps.
 .options klu vntol=1e-5 abstol=1e-11
