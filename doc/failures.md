@@ -132,3 +132,9 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Cause: about 1,400 BSIM4 devices, most of them in the kit cells of the control logic and in the transistor-level flip-flops of the DAC drivers, at about 100 time points and five Newton iterations a cycle.
 - Fix: KLU, steps up to 200 ns between clock edges, and vntol and abstol ten times the defaults. A cycle then cost 1.4 to 1.7 s in scratch runs at tt. The record lengths were kept, so the budget is still missed.
 - Run: scratch whole-circuit decks of 24 us at tt with each setting, which all gave the same codes.
+
+### DOUT read as undecided at ss_cold
+- Seen: three of five offset runs at ss_cold stopped in `benches/post.py` with DOUT levels of 0.4 to 1.3 V at mid-cycle, and one record held -4.4 V.
+- Cause: ngspice's interpolated output (`.options interp`) fitted a polynomial across the 200 ns steps that follow a DOUT edge, and it overshot by volts. The logic check refused those levels instead of guessing a bit.
+- Fix: the decks write the simulator's own time points, and the post script interpolates linearly between them, where DOUT is flat at mid-cycle.
+- Run: the CI run of `signoff run signoff/hoamod.toml` that follows this change.
