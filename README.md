@@ -23,13 +23,23 @@ fixed, checked time. There is no dynamic element matching, so the DAC's unit mat
 
 Every figure below comes from the schematic, simulated with junction areas and estimated wire loads. No
 extracted layout exists yet, and the rows of the model, the logic flow and the planted faults are open
-(`signoff/pending`). The table is copied from `spec/table.md` of
-`signoff sim --out build/signoff/blocks signoff/hoamod.toml ota1 ota2 summer summer_wake bias`
-(2026-12-23, all three corners).
+(`signoff/pending`). The table is copied from `spec/table.md` of the CI run (`.ci/run`, which runs
+`signoff run signoff/hoamod.toml`) on a clean clone of commit 0d5a754, made on 2026-12-23.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| SNDR 0.5 Hz-10 kHz, -6 dBFS 1 kHz tone (model, worst corner, worst mismatch seed) | at least 68 |  | dB |  |  |  | not measured |
+| DAC unit current sigma (extracted array, every corner) | at most 0.07 | 0.035694 | % | ss_cold, sigma of 30 samples | 0.025298 | 0.035694 | met on the schematic |
+| Input-referred offset, untrimmed (schematic, every corner and seed) | at least -4, at most 4 | -1.526 | mV | ff_hot sample 2 | -1.526 | 0.804 | met on the schematic |
+| Mean code error at -0.5, 0, +0.5 FS, untrimmed (whole modulator on transistors) | at least -1, at most 1 | -0.1793 | %FS | ff_hot vin_fs=-0.5 | -0.1793 | 0.1793 | met on the schematic |
+| Wake-up, power-down release to valid data (transistors): the later of DV rising and the DAC current settling within 0.5% | at most 20 | 14.65 | us | tt | 14.65 | 14.65 | met on the schematic |
+| Power-down supply current, clock stopped (every corner, fast 70 C included) | at most 1 | 0.069012 | uA | ff_hot | 0.024552 | 0.069012 | met on the schematic |
 | First-OTA phase margin, loaded | at least 55 | 90.701 | deg | ff_hot | 90.701 | 115.39 | met on the schematic |
+| Supply current, running, at typical | at most 1.1 | 0.57978 | mA | tt | 0.57978 | 0.57978 | met on the schematic |
+| SNDR stretch (model, worst corner, worst mismatch seed) | at least 72 |  | dB |  |  |  | not measured (stretch) |
+| Input-referred offset stretch | at least -2, at most 2 | -1.526 | mV | ff_hot sample 2 | -1.526 | 0.804 | met on the schematic (stretch) |
+| Whole circuit on transistors, -6 dBFS tone, in-band SNDR of a short noise-free record | at least 68 | 88.54 | dB | tt | 88.54 | 88.54 | met on the schematic |
+| Largest 1 kHz tone the modelled loop keeps stable, quantizer delay included | at least -3 |  | dBFS |  |  |  | not measured |
 | First-OTA common-mode loop phase margin, loaded | at least 45 | 60.033 | deg | ff_hot | 60.033 | 72.26 | met on the schematic |
 | Second-OTA phase margin, loaded | at least 45 | 91.275 | deg | ff_hot | 91.275 | 107.04 | met on the schematic |
 | Second-OTA common-mode loop phase margin, loaded | at least 45 | 68.174 | deg | ff_hot | 68.174 | 75.808 | met on the schematic |
@@ -37,8 +47,18 @@ extracted layout exists yet, and the rows of the model, the logic flow and the p
 | Summing amplifier common-mode loop phase margin | at least 45 | 54.086 | deg | ff_hot | 54.086 | 65.702 | met on the schematic |
 | Bias regulation loop phase margin | at least 45 | 46.104 | deg | ss_cold | 46.104 | 57.254 | met on the schematic |
 | Bias start-up with the DAC array as its load: power-down release or supply ramp to DAC current within 0.5% | at most 7.5 | 5.0974 | us | ff_hot | 4.2785 | 5.0974 | met on the schematic |
+| Model minus transistors, mean code at -0.5, 0, +0.5 FS | at least -0.5, at most 0.5 |  | %FS |  |  |  | not measured |
+| Self-checking bench around the model, RTL and gate level: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routed logic: detailed-route DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
 | Summer output common mode 10.9 us after PD falls, inputs and outputs starting at VSS | at least 0.8, at most 1 | 0.94198 | V | ss_cold | 0.92795 | 0.94198 | met on the schematic |
 | Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.23557 | % | ff_hot | -0.23557 | -0.16839 | met on the schematic |
+| Slowest comparator decision at 0.5 mV overdrive, well inside the half period before retiming | at most 50 | 2.62 | ns | ss_cold | 1.6 | 2.62 | met on the schematic |
+| Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | -1.9849 | mV | ss_cold | -1.9849 | -1.1027 | met on the schematic |
+| Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | 2.0873 | mV | ss_cold | 1.7839 | 2.0873 | met on the schematic |
+| Crossing of D and DB, high enough that one steering switch of a pair is always on | at least 1 | 1.4052 | V | ss_cold | 1.4052 | 1.5479 | met on the schematic |
 
 ## Ports
 
@@ -113,11 +133,31 @@ are the plain mean of the codes with the charge that INT1 gained over the record
 truncation error of a short record. The SNDR uses a rectangular window on the coherent record with the same
 charge term added to the first code, and counts every in-band bin but the tone as noise and distortion.
 
-Whole-circuit runs cost more than the 0.6 s of CPU a clock cycle that the plan budgeted. Scratch runs at tt
-took 1.4 to 1.7 s a cycle, most of it in the kit's standard cells of the control logic and in the
-transistor-level flip-flops of the DAC drivers, whose edges need short steps. The record lengths were kept
-(2560 codes for the tone, 200 codes after DV for offset and mean code), so the tone bench is the longest
-run of CI.
+Whole-circuit runs cost more than the 0.6 s of CPU a clock cycle that the plan budgeted. The tone run of
+the CI run named above took 1.553 s a cycle at tt, most of it in the kit's standard cells of the control logic
+and in the transistor-level flip-flops of the DAC drivers, whose edges need short steps. The record lengths
+were kept (2560 codes for the tone, 200 codes after DV for offset and mean code), so the tone bench is the
+longest run, and it starts only after the offset and mean-code runs have been queued. The same CI run took
+93 min 19 s on 8 cores in all, against an aim of 30 minutes.
+
+Wall times of the benches in that run, from the time each run folder got its deck to its last file, with up to
+eight runs sharing the cores:
+
+| Bench | Runs | Longest run (min) | All runs (min) |
+|---|---|---|---|
+| `bias` | 3 | 0.2 | 0.6 |
+| `dac` | 90 | < 0.1 | 2.6 |
+| `dc` | 9 | 8.8 | 74.4 |
+| `driver` | 3 | 0.9 | 2.7 |
+| `offset` | 15 | 8.9 | 126.5 |
+| `ota1` | 3 | < 0.1 | < 0.1 |
+| `ota2` | 3 | < 0.1 | < 0.1 |
+| `pd` | 3 | 2.3 | 6.9 |
+| `quant` | 3 | 6.9 | 20.2 |
+| `summer` | 3 | < 0.1 | < 0.1 |
+| `summer_wake` | 3 | < 0.1 | < 0.1 |
+| `tone` | 1 | 67.5 | 67.5 |
+| `wakeup` | 3 | 3.9 | 11.3 |
 
 ## Layout
 
