@@ -224,19 +224,23 @@ end
 let mean_current = ($current0 + $current1 + $current2 + $current3 + $current4 + $current5 + $current6)/7
 let iu_out = mean_current*1e6
 echo iu_ua = $&iu_out
-let dev_out = 100*$current0/mean_current - 100
+
+* The mean holds the unit itself, which shrinks the spread of each deviation by sqrt(6/7).
+* The sqrt(7/6) factor undoes that, so the sigma over seeds estimates the unit sigma.
+let spread = sqrt(7/6)
+let dev_out = spread*(100*$current0/mean_current - 100)
 echo dev_pct = $&dev_out
-let dev2_out = 100*$current1/mean_current - 100
+let dev2_out = spread*(100*$current1/mean_current - 100)
 echo dev2_pct = $&dev2_out
-let dev3_out = 100*$current2/mean_current - 100
+let dev3_out = spread*(100*$current2/mean_current - 100)
 echo dev3_pct = $&dev3_out
-let dev4_out = 100*$current3/mean_current - 100
+let dev4_out = spread*(100*$current3/mean_current - 100)
 echo dev4_pct = $&dev4_out
-let dev5_out = 100*$current4/mean_current - 100
+let dev5_out = spread*(100*$current4/mean_current - 100)
 echo dev5_pct = $&dev5_out
-let dev6_out = 100*$current5/mean_current - 100
+let dev6_out = spread*(100*$current5/mean_current - 100)
 echo dev6_pct = $&dev6_out
-let dev7_out = 100*$current6/mean_current - 100
+let dev7_out = spread*(100*$current6/mean_current - 100)
 echo dev7_pct = $&dev7_out
 let sink_out = 1000*$sink_margin
 echo sink_margin_mv = $&sink_out
