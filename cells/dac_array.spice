@@ -18,14 +18,6 @@ xsource_iop iop_casc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 as=29 ad=29 
 xsource_ion ion_casc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 as=29 ad=29 ps=200.58 pd=200.58 $ 1600 um2 for offset and 1/f, W/L 6 for headroom
 xcascode_iop IOP VCASP iop_casc VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, small Vdsat
 xcascode_ion ION VCASP ion_casc VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, small Vdsat
-
-* WIRE LOADS
-cwire_vg VG VSS 0.3p $ gate line across the 4 x 4 array
-cwire_iop IOP VSS 0.15p $ virtual-ground route to INT1
-cwire_ion ION VSS 0.15p $ virtual-ground route to INT1
-cwire_vcasn VCASN VSS 0.1p $ cascode gate line
-cwire_vbp VBP VSS 0.1p $ source gate line
-cwire_vcasp VCASP VSS 0.1p $ source cascode gate line
 .ends dac_array
 
 .subckt dac_unit VSS VG VCASN D DB IOP ION
