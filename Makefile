@@ -4,7 +4,7 @@ CTRL := build/ctrl
 
 .PHONY: all test clean
 
-all: $(CTRL)/hoamod_ctrl.spice $(CTRL)/hoamod_ctrl.vvp
+all: $(CTRL)/hoamod_ctrl.spice
 
 # SYNTHESIS
 $(CTRL)/typical.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -18,11 +18,15 @@ $(CTRL)/hoamod_ctrl.json: rtl/hoamod_ctrl.sv scripts/synth.ys $(CTRL)/typical.li
 $(CTRL)/hoamod_ctrl.spice: $(CTRL)/hoamod_ctrl.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
-# GATE NETLIST FOR D_COSIM IN THE LONG RECORDS
-# Zero gate delay: the bridges and kit buffers around it give the edges their timing.
-$(CTRL)/hoamod_ctrl.vvp: $(CTRL)/hoamod_ctrl.json
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s hoamod_ctrl -o $@ \
-		$(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v $(CTRL)/hoamod_ctrl.v
+# RUNS OUTSIDE CI
+# The tone at the two extreme corners and an 800-code offset record at ss_cold, one mismatch seed each.
+# A 2560-code record costs about 40 minutes, so CI runs the tone at typical only.
+.PHONY: tone-corners offset-long
+tone-corners: all
+	signoff sim -j 2 --samples 1 --out build/signoff/tone_corners sweeps/tone_corners.toml tone
+
+offset-long: all
+	signoff sim -j 2 --samples 1 --out build/signoff/offset_long sweeps/offset_long.toml offset offset_long
 
 test:
 	python3 -m pytest -q tests
@@ -48,3 +52,17 @@ layout-png: doc/dac_array.png
 
 doc/dac_array.png: build/layout/dac_array.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+# CROSSINGS
+# Run once outside CI, never from .ci/run. Two cores, to leave the rest of a shared machine free.
+CROSSINGS_CORES ?= 2
+
+.PHONY: crossings ladder-current
+
+crossings: build/layout/dac_array.gds
+	signoff run -j $(CROSSINGS_CORES) crossings/crossings.toml
+
+ladder-current: build/layout/dac_array.gds
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim -j $(CROSSINGS_CORES) --out build/signoff/ladder_current.$$corner crossings/ladder_current.toml ladder_current --corner $$corner --samples 30 || exit 1; \
+	done

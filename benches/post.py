@@ -11,16 +11,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.codes import RecordError, code_volts, codes_from_waves, read_record, sample  # noqa: E402
+from model.codes import (  # noqa: E402
+    RecordError, code_spread, code_volts, codes_from_waves, read_echoed, read_record, sample)
 from model.settling import first_rise, settle_time, wake_time  # noqa: E402
-from model.spectrum import in_band_sndr, input_estimate  # noqa: E402
+from model.spectrum import in_band_sndr, input_estimate, volt_samples  # noqa: E402
 
 CLOCK_HZ = 2.56e6
 PERIOD = 1 / CLOCK_HZ
 FULL_SCALE_PP = 1.6
-
-# INT1 turns one volt of x1 into R_in C1 / T volt-samples of input (50 kOhm, 10 pF, 390.6 ns).
-VOLT_SAMPLES_PER_X1_VOLT = 50e3 * 10e-12 / PERIOD
+STATES = ("dout2", "dout1", "dout0", "x1p", "x1n", "x2p", "x2n")
 
 
 def run_folder():
@@ -35,15 +34,31 @@ def corner_vdd():
 
 
 def record_codes(arguments):
-    """Codes of the record and INT1's charge change over their DAC periods, in volt-samples."""
-    path = run_folder() / arguments.record
-    time, waves = read_record(path, ("dout2", "dout1", "dout0", "x1p", "x1n"))
+    """Codes of the record, INT1's charge change over their DAC periods in volt-samples, and the
+    peaks of x1 and x2 over the record."""
+    time, waves = read_record(run_folder() / arguments.record, STATES)
     codes = codes_from_waves(time, waves, corner_vdd(), arguments.first_edge, PERIOD, arguments.count)
 
     # DOUT read after rising edge n holds the code that the DAC returned from edge n - 1/2 to n + 1/2
     ends = arguments.first_edge + np.array([-0.5, arguments.count - 0.5]) * PERIOD
-    x1 = sample(time, waves["x1p"] - waves["x1n"], ends)
-    return codes, VOLT_SAMPLES_PER_X1_VOLT * (x1[1] - x1[0])
+    x1 = waves["x1p"] - waves["x1n"]
+    x2 = waves["x2p"] - waves["x2n"]
+    change = np.diff(sample(time, x1, ends))[0]
+    probe = read_echoed(run_folder() / "run.log", ("rin_kohm", "c1_pf"))
+    step = volt_samples(change, 1e3 * probe["rin_kohm"], 1e-12 * probe["c1_pf"], PERIOD)
+
+    inside = (time >= ends[0]) & (time <= ends[1])
+    peaks = {"x1_peak_v": np.abs(x1[inside]).max(), "x2_peak_v": np.abs(x2[inside]).max()}
+    return codes, step, peaks
+
+
+def print_loop_state(codes, peaks):
+    spread, span = code_spread(codes)
+    print(f"code_std = {spread:.4f}")
+    print(f"code_span = {span}")
+    for name, value in peaks.items():
+        print(f"{name} = {value:.4f}")
+    print(f"codes_used = {codes.size}")
 
 
 def cpu_per_cycle(log, record_end):
@@ -55,7 +70,7 @@ def cpu_per_cycle(log, record_end):
 
 
 def tone(arguments):
-    codes, step = record_codes(arguments)
+    codes, step, peaks = record_codes(arguments)
     result = in_band_sndr(code_volts(codes), CLOCK_HZ, arguments.tone_hz, step)
     record_end = arguments.first_edge + (arguments.count + 0.5) * PERIOD
     print(f"cpu_s_per_cycle = {cpu_per_cycle(run_folder() / 'run.log', record_end):.3f}")
@@ -63,20 +78,22 @@ def tone(arguments):
     print(f"signal_dbfs = {20 * np.log10(result['signal_v'] / 0.8):.2f}")
     print(f"record_cycles = {codes.size}")
     print(f"inband_bins = {result['noise_bins'] + 1}")
+    for name, value in peaks.items():
+        print(f"{name} = {value:.4f}")
 
 
 def offset(arguments):
-    codes, step = record_codes(arguments)
+    codes, step, peaks = record_codes(arguments)
     print(f"vos_mv = {1e3 * input_estimate(code_volts(codes), step):.3f}")
-    print(f"codes_used = {codes.size}")
+    print_loop_state(codes, peaks)
 
 
 def mean_code(arguments):
-    codes, step = record_codes(arguments)
+    codes, step, peaks = record_codes(arguments)
     applied = float(os.environ["SIGNOFF_VIN_FS"]) * FULL_SCALE_PP / 2
     estimate = input_estimate(code_volts(codes), step)
     print(f"err_pct = {100 * (estimate - applied) / FULL_SCALE_PP:.4f}")
-    print(f"codes_used = {codes.size}")
+    print_loop_state(codes, peaks)
 
 
 def wakeup(arguments):

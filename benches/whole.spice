@@ -20,12 +20,24 @@ xdrive vddb clk_source pd_source clk pd dout2 dout1 dout0 dv drive
 
 xdut vdd 0 inp inn vref clk pd dout2 dout1 dout0 dv hoamod
 
+* RC PROBE
+* A spare R_in string and C1 at the corner of the run. The input estimate converts INT1's charge
+* change with their own R_in C1 rather than the nominal 500 ns.
+vprobe_top probe_top 0 {vref + 0.1}
+vprobe_bottom probe_bottom 0 {vref}
+xprobe_resistor probe_top probe_bottom 0 int1_resistor
+vprobe_ramp probe_ramp 0 pwl(0 {vref} 1u {vref + 1})
+vprobe_plate probe_plate 0 {vref}
+xprobe_capacitor probe_ramp probe_plate int1_capacitor
+
 * SOLVER
-* A breakpoint just after every clock edge keeps the step short while the kit flip-flops switch. With long
-* steps there, the trapezoidal rule flipped counter and reset flops that should have held.
-vbreak breakpoints 0 pulse(0 1 {tpd + tclk/2 + 0.3n} 0.3n 0.3n 1n {tclk/2})
+* Breakpoints just after every rising clock edge keep the step short while the kit flip-flops switch. With
+* long steps there, the trapezoidal rule flipped counter and reset flops that should have held. The falling
+* edges need none, which took another 15 % off a cycle with the same wake-up count.
+vbreak breakpoints 0 pulse(0 1 {tpd + tclk/2 + 0.3n} 0.3n 0.3n 1n {tclk})
 rbreak breakpoints 0 1k
 * Between edges the decks let the step grow to 200 ns, and vntol and abstol are ten times the defaults,
-* which took a quarter off the CPU time of a cycle with the same codes. The decks write the simulator's own
-* time points, because interpolated output overshot by volts across those long steps.
-.options klu vntol=1e-5 abstol=1e-11
+* which took a quarter off the CPU time of a cycle with the same codes. Device bypass skips the
+* evaluation of devices whose terminals did not move, which took another quarter off. The decks write
+* the simulator's own time points, because interpolated output overshot by volts across those long steps.
+.options klu vntol=1e-5 abstol=1e-11 bypass=1

@@ -3,12 +3,16 @@
 * CLOCK BUFFERS
 XM1 clock_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ light load on the shared clock
 XM2 clock_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ light load on the shared clock
-XM3 clock_buffered clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ eight transmission gates of load
-XM4 clock_buffered clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ eight transmission gates of load
+XM3 clock_buffered clock_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ four transmission gates of load
+XM4 clock_buffered clock_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ four transmission gates of load
 
-* RETIMING FLIP-FLOPS
-xflop_true VDD VSS clock_buffered clock_bar IN data dac_driver_flop
-xflop_complement VDD VSS clock_buffered clock_bar INB data_bar dac_driver_flop
+* RETIMING LATCHES
+* Transparent while CLK is low. The comparator's SR latch holds from a few ns after the rising edge
+* to the next one, so the DAC takes the new code at the falling edge, half a period after the decision.
+* Each latch closes within two inverters of the rising edge, before any comparator output moves.
+* Each latch inverts, so the true output comes from INB.
+xlatch_true VDD VSS clock_buffered clock_bar INB data dac_driver_latch
+xlatch_complement VDD VSS clock_buffered clock_bar IN data_bar dac_driver_latch
 
 * CROSS-COUPLED DRIVERS
 * Each output rises through one PMOS at once but falls only after the other output is high, so one switch of the pair is always on.
@@ -34,26 +38,19 @@ cwire_d D VSS 20f $ route to the steering switch in the array
 cwire_db DB VSS 20f $ route to the steering switch in the array
 .ends dac_driver
 
-* Transmission-gate master-slave flip-flop, output follows DATA at the falling clock edge.
-.subckt dac_driver_flop VDD VSS CLOCK CLOCK_BAR DATA OUT
+.subckt dac_driver_latch VDD VSS CLOCK CLOCK_BAR DATA OUT
 
-* MASTER
-XM1 master CLOCK DATA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage, 195 ns to settle
-XM2 master CLOCK_BAR DATA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage, 195 ns to settle
-XM3 master_bar master VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM4 master_bar master VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM5 master_feedback master_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM6 master_feedback master_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM7 master CLOCK_BAR master_feedback VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM8 master CLOCK master_feedback VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
+* INPUT GATE
+XM1 stored CLOCK_BAR DATA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage, 195 ns to settle
+XM2 stored CLOCK DATA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage, 195 ns to settle
 
-* SLAVE
-XM9 slave CLOCK_BAR master_bar VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM10 slave CLOCK master_bar VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM11 OUT slave VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ drives two driver gates
-XM12 OUT slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ drives two driver gates
-XM13 slave_feedback OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM14 slave_feedback OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM15 slave CLOCK slave_feedback VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-XM16 slave CLOCK_BAR slave_feedback VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
-.ends dac_driver_flop
+* OUTPUT INVERTER
+XM3 OUT stored VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ drives two driver gates
+XM4 OUT stored VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ drives two driver gates
+
+* KEEPER
+XM5 feedback OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
+XM6 feedback OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
+XM7 stored CLOCK feedback VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
+XM8 stored CLOCK_BAR feedback VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ narrow, L 0.3 for leakage
+.ends dac_driver_latch

@@ -6,28 +6,12 @@
 * sinks a unit from VGP, raises X1N and lowers X1P - X1N, so the loop is negative feedback.
 
 * INPUT RESISTORS
-xrinp0 INP rinp1 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ 8 x 6.25 kOhm = R_in, same unit as R_b
-xrinp1 rinp1 rinp2 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinp2 rinp2 rinp3 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinp3 rinp3 rinp4 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinp4 rinp4 rinp5 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinp5 rinp5 rinp6 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinp6 rinp6 rinp7 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinp7 rinp7 VGP VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinn0 INN rinn1 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ matched to the INP side
-xrinn1 rinn1 rinn2 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinn2 rinn2 rinn3 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinn3 rinn3 rinn4 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinn4 rinn4 rinn5 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinn5 rinn5 rinn6 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinn6 rinn6 rinn7 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
-xrinn7 rinn7 VGN VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+xrinp INP VGP VSS int1_resistor
+xrinn INN VGN VSS int1_resistor
 
 * INTEGRATING CAPACITORS
-xc1p0 VGP X1N sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ two 5 pF plates make C1 = 10 pF
-xc1p1 VGP X1N sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ two 5 pF plates make C1 = 10 pF
-xc1n0 VGN X1P sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ matched to the VGP side
-xc1n1 VGN X1P sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ matched to the VGP side
+xc1p VGP X1N int1_capacitor
+xc1n VGN X1P int1_capacitor
 
 * RESET SWITCHES
 xrstp X1N RST VGP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ a few kOhm clears C1 well inside the reset time
@@ -41,3 +25,19 @@ cwire_x1p X1P VSS 0.1p $ route to INT2 and the summer
 cwire_x1n X1N VSS 0.1p $ route to INT2 and the summer
 
 .ends int1
+
+.subckt int1_resistor A B VSS
+xsegment0 A r1 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ 8 x 6.25 kOhm = R_in, same unit as R_b
+xsegment1 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+xsegment2 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+xsegment3 r3 r4 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+xsegment4 r4 r5 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+xsegment5 r5 r6 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+xsegment6 r6 r7 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+xsegment7 r7 B VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_in
+.ends int1_resistor
+
+.subckt int1_capacitor TOP BOTTOM
+xplate0 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ two 5 pF plates make C1 = 10 pF
+xplate1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ two 5 pF plates make C1 = 10 pF
+.ends int1_capacitor

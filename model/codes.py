@@ -1,6 +1,7 @@
 """DOUT records of the whole-circuit benches turned into modulator codes."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,26 @@ def read_record(path, columns):
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
+def read_echoed(path, names):
+    """Values that a deck printed as `name = number` lines into its log; each must occur once."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no log")
+    text = path.read_text()
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise RecordError(f"{path}: {name} printed {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise RecordError(f"{path}: {name} = {found[0]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise RecordError(f"{path}: {name} is not finite")
+    return values
+
+
 def sample(time, wave, instants):
     """Values at given instants, which must lie inside the record."""
     instants = np.asarray(instants, dtype=float)
@@ -69,6 +90,14 @@ def code_volts(codes):
     if codes.size and (codes.min() < 0 or codes.max() > LEVELS - 1):
         raise RecordError("code outside 0 to 7")
     return (2 * codes - (LEVELS - 1)) / (LEVELS - 1) * FULL_SCALE
+
+
+def code_spread(codes):
+    """Standard deviation of the codes and their span (largest less smallest), both in steps."""
+    codes = np.asarray(codes)
+    if codes.size < 2:
+        raise RecordError("fewer than two codes")
+    return float(np.std(codes)), int(codes.max() - codes.min())
 
 
 def codes_from_waves(time, waves, vdd, first_edge, period, count, phase=0.5):

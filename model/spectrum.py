@@ -7,6 +7,16 @@ from .codes import RecordError
 BAND_HZ = (0.5, 10e3)
 
 
+def volt_samples(x1_change, r_in, c1, period):
+    """INT1's change of differential output over a record in volt-samples of input.
+
+    One volt of x1 holds R_in C1 / T volt-samples, with R_in and C1 as they stand at the corner.
+    """
+    if not (r_in > 0 and c1 > 0 and period > 0):
+        raise RecordError(f"R_in {r_in}, C1 {c1} and period {period} must be positive")
+    return x1_change * r_in * c1 / period
+
+
 def corrected(volts, charge_step):
     """Codes in volts with INT1's charge change over the record added to the first sample.
 

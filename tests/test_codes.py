@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from behaviour import SAMPLE_RATE, modulate, tone
-from model.codes import RecordError, code_volts, codes_from_record, read_record
+from model.codes import RecordError, code_spread, code_volts, codes_from_record, read_echoed, read_record
 from model.spectrum import in_band_sndr
 
 CASES = Path(__file__).parent / "cases"
@@ -72,3 +72,22 @@ def test_record_too_short_fails(tmp_path):
     write_record(tmp_path / "dout.txt", np.arange(8))
     with pytest.raises(RecordError):
         codes_from_record(tmp_path / "dout.txt", VDD, 0.0, PERIOD, 9)
+
+
+def test_echoed_values_read_back():
+    values = read_echoed(CASES / "log_probe.txt", ("rin_kohm", "c1_pf"))
+    assert values == {"rin_kohm": 50.0721, "c1_pf": 10.0432}
+
+
+@pytest.mark.parametrize("name", ["log_probe_twice.txt", "log_probe_garbled.txt", "absent.txt"])
+def test_echoed_value_twice_garbled_or_missing_fails(name):
+    with pytest.raises(RecordError):
+        read_echoed(CASES / name, ("rin_kohm", "c1_pf"))
+
+
+def test_code_spread_of_known_sequences():
+    assert code_spread([3, 4, 3, 4]) == (pytest.approx(0.5), 1)
+    assert code_spread([4, 4, 0, 7, 4]) == (pytest.approx(np.std([4, 4, 0, 7, 4])), 7)
+    assert code_spread([0, 7, 0, 7]) == code_spread([7, 0, 7, 0])
+    with pytest.raises(RecordError):
+        code_spread([3])

@@ -3,7 +3,7 @@ import pytest
 
 from behaviour import SAMPLE_RATE, modulate, tone
 from model.codes import RecordError, code_volts
-from model.spectrum import in_band_sndr, input_estimate
+from model.spectrum import in_band_sndr, input_estimate, volt_samples
 
 PERIOD = 2560
 
@@ -71,3 +71,25 @@ def test_input_estimate_is_exact_with_charge_change():
     step = states[-1] - states[0]
     assert input_estimate(volts, step) == pytest.approx(0.1234, abs=1e-12)
     assert abs(input_estimate(volts, -step) - 0.1234) > 1e-4
+
+
+def test_charge_change_uses_the_corner_rc():
+    # INT1 with R_in C1 25 % above nominal holds 25 % more volt-samples in each volt of x1.
+    period = 1 / SAMPLE_RATE
+    nominal_rc = 50e3 * 10e-12
+    r_in, c1 = 50e3 * 1.1, 10e-12 * 1.1364
+    inputs = np.full(50, 0.0371)
+    codes, states = modulate(inputs)
+    x1_change = (states[-1] - states[0]) * period / (r_in * c1)
+    volts = code_volts(codes)
+    right = input_estimate(volts, volt_samples(x1_change, r_in, c1, period))
+    nominal = input_estimate(volts, x1_change * nominal_rc / period)
+    assert right == pytest.approx(0.0371, abs=1e-12)
+    assert abs(nominal - 0.0371) > 1e-4
+
+
+def test_rc_that_is_not_positive_fails():
+    with pytest.raises(RecordError):
+        volt_samples(0.1, 0.0, 10e-12, 1 / SAMPLE_RATE)
+    with pytest.raises(RecordError):
+        volt_samples(0.1, 50e3, -1e-12, 1 / SAMPLE_RATE)

@@ -138,3 +138,16 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Cause: ngspice's interpolated output (`.options interp`) fitted a polynomial across the 200 ns steps that follow a DOUT edge, and it overshot by volts. The logic check refused those levels instead of guessing a bit.
 - Fix: the decks write the simulator's own time points, and the post script interpolates linearly between them, where DOUT is flat at mid-cycle.
 - Run: the CI run of `signoff run signoff/hoamod.toml` that follows this change.
+
+### Where a whole-circuit cycle spends its time
+- Seen: a scratch deck of the whole circuit at tt, 40 us from PD release (102 cycles), cost 209.7 s of transient CPU time, 2.05 s a cycle, on a machine shared with three other simulations. It took 11,418 time points (1,136 of them rejected) and 54,322 Newton iterations over 8,618 equations, and 74 % of the time went into device evaluation.
+- Cause: nearly every time point lies within 5 ns of a clock edge (about 40 after each edge, 20 spread over the rest of the cycle). The breakpoints that the kit flip-flops need add eight restarts a cycle, and the kit-cell control logic adds 2,800 equations.
+- Run: `build/dev/speed.sp` through a scratch configuration that lists the same cells, `signoff sim ... speed --corner tt`, with `rusage all` and a histogram of the time points against the clock phase.
+
+### Cycle cost, attempts
+Each attempt ran the same 40 us scratch deck at tt, with the machine shared as above.
+- One transparent-low latch a bit in the DAC drivers in place of two master-slave flip-flops: 166.9 s (−20 %), with the same 78 codes as before and the same wake-up count. Kept.
+- The control logic as its synthesised gate netlist in Icarus under d_cosim, with XSPICE bridges: 164 to 200 s, because every digital event restarts the step at a tenth of its size, which doubled the time points (18,600 to 21,000). Bridge delays of 1 ps, 0.2 ns ramps or 1 ns ramps, and cutting the thermometer or clock inputs, did not change that. With a 100 ns bridge delay Icarus reported time reversal, because ngspice rolled back a step it had already handed over. Dropped, so the kit-cell netlist stays in every deck.
+- Device bypass (`.options bypass=1`): 121.3 s with the latch drivers (−42 % on the start), same time points. Kept.
+- Without the breakpoint source the kit flip-flops flipped again (counter and DV pulses), with the trapezoidal rule, with Gear and with xmu of 0.1 and 0.3. Gear was also slower (95 s against 76 s on a deck without the control logic). The breakpoints stay.
+- A deck with no control logic at all, for this measurement only, cost 57 s with bypass, so the kit-cell logic and its breakpoints hold half of what is left.
