@@ -1,15 +1,30 @@
 * ota_sum loop gain in place, the summer with its comparator load
 
-.param vinj=0 iinj=0 cinj=0 jinj=0 pdlevel=0
+.param vinj=0 iinj=0 cinj=0 jinj=0 pdlevel=0 ladder_scale=1
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
 vota vdda 0 {vdd}
-vreference vrefsrc 0 {vref}
-rreference vrefsrc vcm 1k
+vreference reference 0 {vref}
 vload vl 0 {vref}
 vpd pdsrc 0 {pdlevel*vdd}
 rpd pdsrc pd 100
+
+* LADDER CENTRE AS VCM
+* The bias block forces VREF across R_b and mirrors 16 uA into the ladder, so the bench does the same
+* with a copy of R_b. ladder_scale moves that current to show that the output follows the centre tap.
+vsense reference rb0 0
+xrb0 rb0 rb1 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb1 rb1 rb2 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb2 rb2 rb3 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb3 rb3 rb4 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb4 rb4 rb5 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb5 rb5 rb6 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb6 rb6 rb7 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+xrb7 rb7 0 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
+fladder vdd feed vsense {0.888889*ladder_scale}
+xladder_feed itop 0 feed vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ output device of the bias block's ladder mirror
+xladder 0 itop tap0 tap1 tap2 vcm tap4 tap5 tap6 ladder
 
 * BIAS CURRENT
 iref pbias 0 10u
@@ -54,7 +69,7 @@ iinjn 0 xsum.rfn1 dc 0 ac {-iinj}
 * The same Norton form breaks the CMFB loop inside the OTA, between both sense branches and cmsense.
 vsrep srp 0 dc 0 ac 1
 xrsrep srp srm 0 sky130_fd_pr__res_high_po w=0.35 l=200.05 $ replica of the sense resistor
-xcsrep srp srm sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05 $ replica of the sense capacitor
+xcsrep srp srm sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ replica of the sense capacitor
 vsamp srm 0 dc 0
 fcmp yp xsum.xota.cmsense vsamp {cinj}
 fcmn yn xsum.xota.cmsense vsamp {cinj}
@@ -62,7 +77,7 @@ icm 0 xsum.xota.cmsense dc 0 ac {jinj}
 
 .control
 set num_threads=1
-save xsum.rfp1 xsum.rfn1 xsum.sump xsum.sumn yp yn xsum.xota.cmsense xsum.xota.tail i(vota) i(vfamp) i(vsamp)
+save vcm xsum.rfp1 xsum.rfn1 xsum.sump xsum.sumn yp yn xsum.xota.cmsense xsum.xota.tail i(vota) i(vfamp) i(vsamp)
 
 * OPERATING POINT
 op
@@ -71,7 +86,9 @@ let idd = -1e6*i(vota)
 let out_cm = (v(yp) + v(yn))/2
 echo "tail_margin_mv = $&tail_margin"
 echo "idd_ua = $&idd"
+let cm_err = 1000*(out_cm - v(vcm))
 echo "out_cm_v = $&out_cm"
+echo "cm_err_mv = $&cm_err"
 
 * DIFFERENTIAL LOOP
 alterparam vinj=1
@@ -128,9 +145,22 @@ echo "cm_crossover_mhz = $&cm_crossover"
 echo "gbw_mhz = $&gbw"
 echo "a0_db = $&a0"
 
-* POWER DOWN
+* LADDER CURRENT 3 % LOW AND HIGH
 alterparam cinj=0
 alterparam jinj=0
+alterparam ladder_scale=0.97
+reset
+op
+let cm_err_low = 1000*((v(yp) + v(yn))/2 - v(vcm))
+echo "cm_err_low_mv = $&cm_err_low"
+alterparam ladder_scale=1.03
+reset
+op
+let cm_err_high = 1000*((v(yp) + v(yn))/2 - v(vcm))
+echo "cm_err_high_mv = $&cm_err_high"
+alterparam ladder_scale=1
+
+* POWER DOWN
 alterparam pdlevel=1
 reset
 tran 10n 2u

@@ -37,8 +37,8 @@ xccompp zerop OUTN sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ matched to xccompn
 * COMMON-MODE SENSE
 xrsensep OUTP cmsense VSS sky130_fd_pr__res_high_po w=0.35 l=200.05 $ 200 kOhm, narrow for little substrate capacitance
 xrsensen OUTN cmsense VSS sky130_fd_pr__res_high_po w=0.35 l=200.05 $ matched to xrsensep
-xcsensep OUTP cmsense sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05 $ lead across the sense resistor
-xcsensen OUTN cmsense sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05 $ matched to xcsensep
+xcsensep OUTP cmsense sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ lead across the sense resistor, large beside the servo gate on cmsense
+xcsensen OUTN cmsense sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matched to xcsensep
 
 * COMMON-MODE AMPLIFIER
 * The pair has a tail on each side and a resistor between the sources. No current flows in it at
@@ -50,5 +50,21 @@ xmcmsense cmfb cmsense cmsrcs VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.
 xmcmref cmref VCM cmsrcr VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matched to xmcmsense
 xmcmdiode cmfb cmfb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 1/3.5 of a load
 xmcmdump cmref cmref VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matched to xmcmdiode
+
+* COMMON-MODE SERVO
+* A slow integrating path sinks the extra diode current that the loads need beyond the CM pair's
+* balanced share, which otherwise holds the outputs 30 to 40 mV above VCM. The driver matches the
+* mirror PMOS, so the servo sits at the mirror voltage and the pair works without systematic offset.
+xmservotail servo_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1.25 uA
+xmservosense servo cmsense servo_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 16 um2 for 1.2 mV pair offset, small gate on cmsense
+xmservoref servo_mirror VCM servo_tail VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to xmservosense
+xmservodiode servo_mirror servo_mirror servo_supply VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long, its mismatch divided by the pair gain
+xmservoload servo servo_mirror servo_supply VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to xmservodiode
+xcservo servo VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, integral corner well below the CM crossover, settles within 10 us of PD falling
+xmservodrive servo_drain servo servo_supply VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matched to xmservoload
+xmservodiode_n servo_drain servo_drain VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long, low gm keeps the integral corner low
+xmservosink cmfb servo_drain VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xmservodiode_n
+xmservosupply servo_supply PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ opens the servo in power-down
+xmservooff servo pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the driver off in power-down and at wake-up
 
 .ends ota_sum

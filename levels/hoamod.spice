@@ -12,10 +12,10 @@ xbias VDD VSS VREF PD vg vcasn vbp vcasp ib1 ib2 ibs iladder bias
 * LOOP FILTER
 xint1 VDD VSS INP INN x1p x1n VREF ib1 PD rst_int vgp vgn int1
 xint2 VDD VSS x1p x1n x2p x2n VREF ib2 PD rst_int int2
-xsummer VDD VSS INP INN x1p x1n x2p x2n yp yn VREF ibs PD summer
+xsummer VDD VSS INP INN x1p x1n x2p x2n yp yn ladder_centre ibs PD summer
 
 * QUANTIZER
-xquant VDD VSS clk_quant yp yn iladder
+xquant VDD VSS clk_quant yp yn iladder ladder_centre
 + q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 quant
 
 * DAC

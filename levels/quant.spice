@@ -1,4 +1,4 @@
-.subckt quant VDD VSS CLK YP YN ITOP Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 Q4 QB4 Q5 QB5 Q6 QB6
+.subckt quant VDD VSS CLK YP YN ITOP T3 Q0 QB0 Q1 QB1 Q2 QB2 Q3 QB3 Q4 QB4 Q5 QB5 Q6 QB6
 
 * REFERENCE LADDER
 xladder VSS ITOP T0 T1 T2 T3 T4 T5 T6 ladder
@@ -16,4 +16,5 @@ xcomparator6 VDD VSS CLK YP YN T6 T0 Q6 QB6 comparator
 cwire_clk CLK VSS 60f $ clock spine along seven comparators
 cwire_yp YP VSS 40f $ summer output route to seven comparators
 cwire_yn YN VSS 40f $ summer output route to seven comparators
+cwire_t3 T3 VSS 20f $ centre tap route to the summer CMFB
 .ends quant

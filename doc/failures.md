@@ -102,9 +102,9 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Run: build/signoff/quant.sim.quant (quant bench, tt, first two runs).
 
 ### Threshold gain error from the ladder common mode
-- Seen: with the kickback fixed, the threshold errors still grew linearly from 0 at comparator 3 to +-7 mV at comparators 0 and 6 (tt).
-- Cause: the bench mirror fed 15.93 uA, so the tap common mode sat 3.9 mV below 0.9 V. A differential-difference pair converts a common-mode difference between its two pairs into a threshold error, because the gm of a pair at 0.73 V and at 1.07 V differ.
-- Fix: the bench feeds exactly 16 uA through a PMOS cascode. The bias block's ladder current must be accurate to about 0.1 % to keep this error near 1 mV.
+- Seen: with the kickback fixed, the threshold errors still grew linearly from 0 at comparator 3 to +-7 mV at comparators 0 and 6 (tt), with the bench ladder fed 15.93 uA.
+- Cause: the tap common mode sat 3.9 mV below the input common mode. A differential-difference pair converts a common-mode difference between its two pairs into a threshold error, because the gm of a pair at 0.73 V and at 1.07 V differ.
+- Fix: first an exact 16 uA in the bench, which hid the cause. The circuit fix is in "Quantizer gain 1.2 from the summer common mode" below.
 - Run: build/quant_scratch/one (w0_li.sp with ideal taps gives 0 mV), quant bench at tt.
 
 ### Held refs lagging at ss_cold
@@ -118,6 +118,24 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Cause: devices of L = 0.15 um leak about 10 nA per um of width at ff, 1.9 V and 70 C, and every inverter, latch and clock buffer holds some of them off with the full supply across.
 - Fix: L = 0.3 um for every device that was at minimum length. Both groups then drew about 1 nA in total, and the whole circuit's `pd` bench at ff_hot fell from 1.36 uA to 0.069 uA.
 - Run: build/quant_scratch/one (leak.sp, leak_L0.3.sp), ff_hot.
+
+### Quantizer gain 1.2 from the summer common mode
+- Seen: with the quant bench's ramps centred on the summer's real output common mode (0.934 V at tt, 0.942 V at ss_cold, 0.928 V at ff_hot), the thresholds were +58.0, +40.0, +20.0, 0, -19.0, -40.0 and -57.0 mV off at tt, a mean step of 95.1 mV and a quantizer gain of 1.20. The old bench had centred its ramps on 0.9 V with an exact 16 uA in the ladder.
+- Cause: the summer output sat 30 to 40 mV above its CMFB reference, while the ladder centre sat at 0.9 V.
+- Fix: the summer's CMFB reference is the ladder's centre tap T3, and a common-mode servo removes the summer's own offset (next note). The quant bench now drives the comparators from the real summer, with the ladder fed by the real bias block.
+- Run: `signoff sim signoff/hoamod.toml quant --corner X`: gain 1.008 (tt), 1.009 (ss_cold), 1.007 (ff_hot), outer threshold errors within 3.3 mV.
+
+### Summer output common mode 30 to 40 mV above its reference
+- Seen: summer.out_cm_v of 0.934 V (tt), 0.942 V (ss_cold) and 0.928 V (ff_hot) against 0.9 V.
+- Cause: the first-stage loads need 16.6 uA at a VDS of 0.92 V, but the CMFB diode at 1.17 V delivers only 3.36 times its own current, so the CM pair runs 0.97 uA out of balance across its 40 kOhm of degeneration.
+- Fix: a slow integrating servo in ota_sum sinks the missing diode current, with its driver matched to its mirror. A first 4 pF servo capacitor left the common mode 42 mV high 19.9 us after PD fell at ss_cold, so it is 1 pF. A first power-down switch fed through the pair leaked 13.7 uA, so the servo's mirror supply is switched and the servo held at VDD.
+- Run: `summer` at the three corners, common-mode error within 0.22 mV, also with the ladder current 3 % low or high; `summer_wake` at the three corners.
+
+### Servo pair cut the summer's common-mode margin
+- Seen: summer.cm_pm_deg at ff_hot fell from 54.1 to 48.3 deg with the servo pair on cmsense.
+- Cause: the added gate capacitance on cmsense weakened the lead of the sense capacitors.
+- Fix: lead capacitors from 7.05 to 12 um sides, with the bench replica matched. summer.cm_pm_deg is 52.0 deg at ff_hot.
+- Run: `signoff sim signoff/hoamod.toml summer --corner ff_hot`.
 
 ## Whole circuit
 
