@@ -36,8 +36,8 @@ xload_ilad ilad_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=259
 vsupply_ac vdd_ac 0 {vdd}
 vreference_ac vref_source_ac 0 {vref}
 rreference_ac vref_source_ac vref_ac 1k
-xamp_ac vdd_ac 0 vref_ac loop_amp vg_ac ngate_ac bias_amp
-xcore_ac vdd_ac 0 vref_ac 0 vg_ac loop_core ngate_ac vcasn_ac vbp_ac vcasp_ac ib1_ac ib2_ac ibs_ac ilad_ac bias_core
+xamp_ac vdd_ac 0 vref_ac loop_amp vga_ac ngate_ac bias_amp
+xcore_ac vdd_ac 0 vref_ac 0 vg_ac vga_ac loop_core ngate_ac vcasn_ac vbp_ac vcasp_ac ib1_ac ib2_ac ibs_ac ilad_ac bias_core
 vinject loop_amp loop_core dc 0 ac 1
 xdac_ac vdd_ac 0 iop_ac ion_ac vdd_ac 0 vdd_ac 0 vdd_ac 0 vdd_ac 0 0 vdd_ac 0 vdd_ac 0 vdd_ac vg_ac vcasn_ac vbp_ac vcasp_ac dac_array
 vhold_p_ac iop_ac 0 {vref}

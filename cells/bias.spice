@@ -1,37 +1,41 @@
 .subckt bias VDD VSS VREF PD VG VCASN VBP VCASP IB1 IB2 IBS ILAD
-xamp VDD VSS VREF sense VG ngate bias_amp
-xcore VDD VSS VREF PD VG sense ngate VCASN VBP VCASP IB1 IB2 IBS ILAD bias_core
+xamp VDD VSS VREF sense vg_amp ngate bias_amp
+xcore VDD VSS VREF PD VG vg_amp sense ngate VCASN VBP VCASP IB1 IB2 IBS ILAD bias_core
 .ends bias
 
-.subckt bias_amp VDD VSS VREF SENSE VG NGATE
+.subckt bias_amp VDD VSS VREF SENSE VGA NGATE
 
 * INPUT PAIR
 xinput_ref amp_mirror VREF amp_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 20 um2 for 1 mV offset
-xinput_sense VG SENSE amp_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matched to xinput_ref
+xinput_sense VGA SENSE amp_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matched to xinput_ref
 
 * MIRROR LOAD
 xload_diode amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ weak inversion, keeps the mirror node above 0.45 V at ss_cold
-xload_out VG amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ matched to xload_diode
+xload_out VGA amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ matched to xload_diode
 
 * TAIL
-xtail0 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half an Iu each, 3 Iu sets the loop bandwidth
-xtail1 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half an Iu each, 3 Iu sets the loop bandwidth
-xtail2 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half an Iu each, 3 Iu sets the loop bandwidth
-xtail3 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half an Iu each, 3 Iu sets the loop bandwidth
-xtail4 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half an Iu each, 3 Iu sets the loop bandwidth
-xtail5 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half an Iu each, 3 Iu sets the loop bandwidth
+xtail0 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half an Iu each, 2.5 Iu sets the loop bandwidth and the slew after the kick
+xtail1 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half an Iu each, 2.5 Iu sets the loop bandwidth and the slew after the kick
+xtail2 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half an Iu each, 2.5 Iu sets the loop bandwidth and the slew after the kick
+xtail3 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half an Iu each, 2.5 Iu sets the loop bandwidth and the slew after the kick
+xtail4 amp_tail NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half an Iu each, 2.5 Iu sets the loop bandwidth and the slew after the kick
 .ends bias_amp
 
-.subckt bias_core VDD VSS VREF PD VG SENSE NGATE VCASN VBP VCASP IB1 IB2 IBS ILAD
+.subckt bias_core VDD VSS VREF PD VG VGA SENSE NGATE VCASN VBP VCASP IB1 IB2 IBS ILAD
 
 * POWER-DOWN INVERTER
 xpd_p pd_bar PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long against leakage at ff_hot
 xpd_n pd_bar PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum logic
 
 * REPLICA UNITS
-xreplica0 VDD VSS VG VCASN replica bias_unit
-xreplica1 VDD VSS VG VCASN replica bias_unit
-xreplica2 VDD VSS VG VCASN replica bias_unit
+xreplica0 VDD VSS VGA VCASN replica bias_unit
+xreplica1 VDD VSS VGA VCASN replica bias_unit
+xreplica2 VDD VSS VGA VCASN replica bias_unit
+
+* GATE LINE ZERO
+* The replicas sit on the amplifier side of xzero and the DAC units beyond it, so the DAC gate capacitance
+* puts a zero near the loop crossover that offsets the lag of the long replica stacks. No DC flows in xzero.
+xzero VGA VG VSS sky130_fd_pr__res_high_po w=2.82 l=25.93 $ 3.1 kOhm, zero near 0.5 MHz with the DAC gate line
 xcap_replica replica VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, phase margin of the level-shifted diode
 
 * LEVEL-SHIFTED PMOS DIODE
@@ -73,13 +77,16 @@ xrb19 rb19 rb20 VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ 21 segments of th
 xrb20 rb20 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ 21 segments of the R_in unit, VREF/R_b = 3 Iu
 
 * NMOS BIAS LINE
-xmirror_n ngate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one Iu
-xngate_diode0 ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit of the NMOS ratios, low Vdsat
-xngate_diode1 ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit of the NMOS ratios, low Vdsat
+xmirror_n0 ngate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ two units, 2 Iu into the NMOS line
+xmirror_n1 ngate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ two units, 2 Iu into the NMOS line
+xngate_diode0 ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the NMOS ratios, 8 um2 for the VBP ratio at low Vdsat
+xngate_diode1 ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the NMOS ratios, 8 um2 for the VBP ratio at low Vdsat
+xngate_diode2 ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the NMOS ratios, 8 um2 for the VBP ratio at low Vdsat
+xngate_diode3 ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of the NMOS ratios, 8 um2 for the VBP ratio at low Vdsat
 
 * PMOS DISTRIBUTION
-xsink_dist0 pdist ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units, one Iu
-xsink_dist1 pdist ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units, one Iu
+xsink_dist0 pdist ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units, one Iu
+xsink_dist1 pdist ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units, one Iu
 xdist_diode pdist pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ unit of the output currents
 xout_ib1_0 IB1 pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four units and a 3/8 unit, 10 uA
 xout_ib1_1 IB1 pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four units and a 3/8 unit, 10 uA
@@ -96,29 +103,31 @@ xout_ibs_1 IBS pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=
 xout_ibs_2 IBS pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four units and a 3/8 unit, 10 uA
 xout_ibs_3 IBS pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four units and a 3/8 unit, 10 uA
 xout_ibs_4 IBS pdist VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ four units and a 3/8 unit, 10 uA
-xout_ilad0 ILAD pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units, 16 uA
-xout_ilad1 ILAD pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units, 16 uA
-xout_ilad2 ILAD pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units, 16 uA
-xout_ilad3 ILAD pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units, 16 uA
-xout_ilad4 ILAD pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units, 16 uA
-xout_ilad5 ILAD pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units, 16 uA
-xout_ilad6 ILAD pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units, 16 uA
+
+* LADDER CURRENT
+xout_ilad0 ILAD pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units matched to xmirror_in, 16 uA to within 0.5%
+xout_ilad1 ILAD pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units matched to xmirror_in, 16 uA to within 0.5%
+xout_ilad2 ILAD pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units matched to xmirror_in, 16 uA to within 0.5%
+xout_ilad3 ILAD pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units matched to xmirror_in, 16 uA to within 0.5%
+xout_ilad4 ILAD pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units matched to xmirror_in, 16 uA to within 0.5%
+xout_ilad5 ILAD pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units matched to xmirror_in, 16 uA to within 0.5%
+xout_ilad6 ILAD pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ seven units matched to xmirror_in, 16 uA to within 0.5%
 
 * CASCODE BIASES
-xcasn_source VCASN pdist VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one Iu
+xcasn_source VCASN pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one Iu, fed as soon as the replicas conduct
 xcasn_diode1 VCASN VCASN casn_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=11 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Vgs 1.3 V at Iu
 xcasn_diode2 casn_mid VCASN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=11 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Vgs 1.3 V at Iu
 xcap_vcasn VCASN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, holds the cascode line through start-up
-xcasp_sink0 VCASP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units, one Iu
-xcasp_sink1 VCASP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units, one Iu
+xcasp_sink0 VCASP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units, one Iu
+xcasp_sink1 VCASP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units, one Iu
 xcasp_diode VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ Vsg 1.5 V at Iu
-xvbp_sink0 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ seven units, 3.5 Iu
-xvbp_sink1 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ seven units, 3.5 Iu
-xvbp_sink2 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ seven units, 3.5 Iu
-xvbp_sink3 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ seven units, 3.5 Iu
-xvbp_sink4 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ seven units, 3.5 Iu
-xvbp_sink5 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ seven units, 3.5 Iu
-xvbp_sink6 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ seven units, 3.5 Iu
+xvbp_sink0 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ seven units, 3.5 Iu
+xvbp_sink1 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ seven units, 3.5 Iu
+xvbp_sink2 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ seven units, 3.5 Iu
+xvbp_sink3 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ seven units, 3.5 Iu
+xvbp_sink4 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ seven units, 3.5 Iu
+xvbp_sink5 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ seven units, 3.5 Iu
+xvbp_sink6 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ seven units, 3.5 Iu
 xvbp_source vbp_mid VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=16 as=29 ad=29 ps=200.6 pd=200.6 $ copy of the DAC source
 xvbp_cascode VBP VCASP vbp_mid VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ copy of the DAC cascode
 

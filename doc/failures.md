@@ -81,6 +81,24 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Fix: every NMOS and PMOS ratio in the bias block is built from repeated unit devices. The source current is now 7.93 uA.
 - Run: scratch operating point at tt.
 
+### Bias loop margin of 1.1 deg at ss_cold
+- Seen: bias.pm_deg of 46.1 deg at ss_cold and 50.4 deg at the ss, -20 C, 1.7 V, res-low crossing.
+- Cause: the 8 x 13/19 replica stacks make their drain current lag VG, and the amplifier drove the replicas and the DAC gate line from one node.
+- Fix: the amplifier drives the replicas, and a 3.1 kOhm res_high_po leads on to the DAC gate line, whose gate capacitance then puts a zero near 0.5 MHz. The amplifier tail is 2.5 Iu. bias.pm_deg is 59 to 70 deg at the locked corners and both crossings.
+- Run: `signoff sim signoff/hoamod.toml bias --corner X` and `make crossings`.
+
+### Gate-line zero slowed the start-up
+- Seen: with the zero resistor in, bias.settle_us rose to 6.4 to 7.1 us.
+- Cause: VCASN sagged to 0.95 V after the kick while its current waited 2 us for pdist, and the DAC current followed its slow recovery.
+- Fix: the VCASN source is an 8/8 unit on pgate. bias.settle_us is 2.9 to 5.2 us.
+- Run: `signoff sim signoff/hoamod.toml bias --corner X`.
+
+### Ladder current sigma 3.5 %
+- Seen: 3.48 % sigma of the ladder current and 31.5 mV sigma of the centre tap at tt over 30 seeds, enough to move the outer thresholds by tens of millivolts.
+- Cause: the current passed three mirror stages of small units, and the 2 x 1/2 NMOS ratio alone gave 3.4 %.
+- Fix: seven 8/8 PMOS on pgate matched to the reference mirror, and 2/4 NMOS units in the NMOS line. Sigma is 0.40 % (tt), 0.40 % (ss_cold) and 0.42 % (ff_hot), with the centre tap within 3.3 to 3.9 mV sigma.
+- Run: `make ladder-current`, and the `ladder_current_sigma` row.
+
 ## Quantizer and DAC driver
 
 ### Comparator hysteresis from the SR latch load
