@@ -19,14 +19,14 @@ $(CTRL)/hoamod_ctrl.spice: $(CTRL)/hoamod_ctrl.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 # RUNS OUTSIDE CI
-# The tone at the two extreme corners and an 800-code offset record at ss_cold, one mismatch seed each.
-# A 2560-code record costs about 40 minutes, so CI runs the tone at typical only.
+# The tone at the two extreme corners and an 800-code offset record at ss_cold, two mismatch seeds each,
+# the fewest that signoff draws. A 2560-code record costs about 40 minutes, so CI runs the tone at typical only.
 .PHONY: tone-corners offset-long
 tone-corners: all
-	signoff sim -j 2 --samples 1 --out build/signoff/tone_corners sweeps/tone_corners.toml tone
+	signoff sim -j 4 --out build/signoff/tone_corners sweeps/tone_corners.toml tone
 
 offset-long: all
-	signoff sim -j 2 --samples 1 --out build/signoff/offset_long sweeps/offset_long.toml offset offset_long
+	signoff sim -j 4 --out build/signoff/offset_long sweeps/offset_long.toml offset offset_long
 
 test:
 	python3 -m pytest -q tests

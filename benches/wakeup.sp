@@ -11,37 +11,22 @@ vinp inp_source 0 {vref}
 vinn inn_source 0 {vref}
 
 * DAC CURRENT PROBE
-* The extracted array renumbers its devices, so their currents cannot be probed. A copy of each unit's
-* bottom sink device sees that unit's own gate and drain voltages, and the seven copies carry the DAC current.
+* The extracted array renumbers its devices and renames its inner nets, so no unit current can be
+* probed. A replica unit (the bias block's own) sees the array's gate and cascode lines with its drain
+* held at the virtual-ground common mode, so it carries one unit current while no mismatch is simulated.
+* Edges on those lines move charge in and out of its drain within a period, which the post script
+* averages out. Device current probes are not used, because device bypass leaves them stale.
 eprobe_gate probe_gate 0 xdut.vg 0 1
-eprobe_drain0 probe_drain0 0 xdut.xdac.xunit0.s7 0 1
-eprobe_drain1 probe_drain1 0 xdut.xdac.xunit1.s7 0 1
-eprobe_drain2 probe_drain2 0 xdut.xdac.xunit2.s7 0 1
-eprobe_drain3 probe_drain3 0 xdut.xdac.xunit3.s7 0 1
-eprobe_drain4 probe_drain4 0 xdut.xdac.xunit4.s7 0 1
-eprobe_drain5 probe_drain5 0 xdut.xdac.xunit5.s7 0 1
-eprobe_drain6 probe_drain6 0 xdut.xdac.xunit6.s7 0 1
-vsense0 probe_drain0 sense0 0
-vsense1 probe_drain1 sense1 0
-vsense2 probe_drain2 sense2 0
-vsense3 probe_drain3 sense3 0
-vsense4 probe_drain4 sense4 0
-vsense5 probe_drain5 sense5 0
-vsense6 probe_drain6 sense6 0
-xcopy0 sense0 probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ bottom device of a unit sink
-xcopy1 sense1 probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ bottom device of a unit sink
-xcopy2 sense2 probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ bottom device of a unit sink
-xcopy3 sense3 probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ bottom device of a unit sink
-xcopy4 sense4 probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ bottom device of a unit sink
-xcopy5 sense5 probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ bottom device of a unit sink
-xcopy6 sense6 probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=13 l=19 as=3.77 ad=3.77 ps=26.58 pd=26.58 $ bottom device of a unit sink
+eprobe_cascode probe_cascode 0 xdut.vcasn 0 1
+vprobe_drain probe_drain 0 {vref}
+xreplica vdd 0 probe_gate probe_cascode probe_drain bias_unit
 
 .control
 save v(dv) v(xdut.rst_int) v(vddb) i(vdd)
-save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6)
+save i(vprobe_drain)
 tran 12.20703125n 42u 0 200n
 
-let idac = i(vsense0) + i(vsense1) + i(vsense2) + i(vsense3) + i(vsense4) + i(vsense5) + i(vsense6)
+let idac = -7*i(vprobe_drain)
 wrdata wake.txt v(dv) idac
 
 let half = v(vddb)[0]/2

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, working by hand
-calculation and a behavioural loop model. A second reading of the plan later added the cases S1 and S2.
+calculation and a behavioural loop model. A second reading of the plan later added the cases S1 and S2, and a
+review of the first landed circuit, with one CI run of it, added V1 to V5.
 Each row names the failing case, its severity, the fix and the test or run that covers it. Where a row
 says "pending", the covering test is on the open list in ``signoff/pending`` and has not been run yet.
 
@@ -39,7 +40,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - PMOS steering switches leave under 0.54 V for source and cascode at ss_cold and 1.7 V.
      - blocker
      - NMOS units and low-Vt NMOS switches below the 0.9 V virtual ground
-     - ``dac`` bench prints every stack device's VDS − Vdsat; crossing run ss, −20 °C, 1.7 V, res low (pending)
+     - ``dac`` bench prints every stack device's VDS − Vdsat; crossing run ss, −20 °C, 1.7 V, res low (``make crossings``, recorded in ``doc/crossings.md``)
    * - R6
      - A unit-sized mirror slews the 57 to 100 pF gate line for 10 to 16 µs, so the integrators are released with the DAC far off.
      - blocker
@@ -63,8 +64,8 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
    * - R10
      - The locked corners miss the resistor extremes (res low at −20 °C, res high at 70 °C), which move the bias currents by 1.32 times.
      - minor
-     - crossing runs of the ``ota1``, ``dac`` and ``bias`` benches, once outside CI
-     - crossing runs (pending)
+     - crossing runs of every block bench, once outside CI
+     - crossing runs of every block bench (``make crossings``, recorded in ``doc/crossings.md``): every row met at both crossings after the bias loop was mended
    * - R11
      - The input resistance is 2·(R_in ∥ R_u), each DAC side swings ±3.5·Iu, the summer reaches ±0.225 V a side at ff_hot, and PMOS-source flicker exceeded the DAC noise share.
      - minor
@@ -80,3 +81,28 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - major
      - rectangular window of the coherent record, with INT1's charge change over the record added to the first code; every in-band bin other than the tone counts, harmonics included
      - ``tests/test_spectrum.py`` (known second harmonic, one-period modulator records, wrong-sign correction)
+   * - V1
+     - A whole-circuit cycle cost 1.55 s of CPU at tt in the CI run of the first landing, against 0.6 s planned, and CI took 93 of its 120 minutes with the tone run starting 24 minutes in.
+     - major
+     - tone row first in the lock; one latch a bit in the DAC drivers, device bypass, and breakpoints after rising clock edges only. The control logic under d_cosim was measured and dropped, because its bridges doubled the time points. Every step and its figure is in the design failures under "Cycle cost, attempts"
+     - ``cpu_s_per_cycle`` of the ``tone`` bench; the CI wall and CPU time that ``.ci/run`` prints; both in the README
+   * - V2
+     - The input estimate converted INT1's charge change with the nominal R_in·C1/T at every corner, which errs by the corner's RC spread.
+     - minor
+     - every whole-circuit deck measures a spare R_in string and C1 at its own corner (``rin_kohm``, ``c1_pf``), and the post script converts with them
+     - ``tests/test_spectrum.py`` (a record whose RC is 25 % off nominal: exact with the corner RC, wrong with the nominal one); ``make offset-long`` (800 codes against 200 at ss_cold, same seeds), recorded in the README
+   * - V3
+     - The quantizer thresholds moved with the summer output common mode (0.93 to 0.94 V) against the 0.900 V ladder centre, and the ladder current passed small mirror units (3.5 % sigma). In place the quantizer gain was 1.20 at tt.
+     - major
+     - the summer's CMFB reference is the ladder centre tap, a common-mode servo removes the summer's own 30 to 40 mV offset, and the ladder current mirrors from 8/8 units on the reference line (0.40 to 0.42 % sigma)
+     - ``quant`` bench driven through the real summer and bias block (gain 1.007 to 1.009, outer thresholds within 3.3 mV at every corner); ``ladder_current_sigma`` row over 30 seeds at every corner; ``summer`` bench common-mode error with the ladder current 3 % off
+   * - V4
+     - Charge balance makes the mean-code and offset rows pass for any code sequence, so a limit cycle or a clipped INT2 cannot fail them.
+     - major
+     - the ``offset`` and ``dc`` records print the code spread and the peaks of x1 and x2; the tone runs at ss_cold and ff_hot outside CI, because two more 2560-code runs do not fit the CPU budget
+     - rows ``offset_code_spread``, ``offset_x1_peak``, ``offset_x2_peak``, ``mean_code_spread``, ``mean_code_x1_peak`` and ``mean_code_x2_peak`` at every corner; ``make tone-corners``, recorded in the README
+   * - V5
+     - ``dac.dev_pct`` compared unit 1 with a mean that holds the unit, which shrinks its spread by √(6/7).
+     - minor
+     - the deviation is scaled by √(7/6), with a comment in the deck
+     - ``dac_sigma`` row on the extracted array

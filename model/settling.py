@@ -27,6 +27,29 @@ def settle_time(time, values, start, tolerance, final=None):
     return float(time[last + 1] - start)
 
 
+def period_means(time, values, start, period):
+    """Mean of `values` over each whole period from `start` to the end of the record, with the
+    time at the end of each period. Charge that a glitch moves and returns within a period cancels."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size:
+        raise RecordError("record too short or columns of unequal length")
+    if not (period > 0 and time[0] <= start < time[-1]):
+        raise RecordError(f"start {start:.3g} s or period {period:.3g} s does not fit the record")
+    count = int((time[-1] - start) / period * (1 + 1e-12))
+    if count < 2:
+        raise RecordError("fewer than two whole periods after the start")
+    edges = start + np.arange(count + 1) * period
+    inside = (time > edges[0]) & (time < edges[-1])
+    grid = np.concatenate([edges, time[inside]])
+    order = np.argsort(grid, kind="stable")
+    grid = grid[order]
+    level = np.interp(grid, time, values)
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (level[1:] + level[:-1]) / 2)])
+    at_edges = np.interp(edges, grid, charge)
+    return edges[1:], np.diff(at_edges) / period
+
+
 def first_rise(time, values, threshold, start=None):
     """First time after `start` that `values` cross `threshold` upwards."""
     time = np.asarray(time, dtype=float)

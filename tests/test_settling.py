@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.codes import RecordError
-from model.settling import first_rise, settle_time, wake_time
+from model.settling import first_rise, period_means, settle_time, wake_time
 
 
 def test_exponential_settles_at_known_time():
@@ -42,3 +42,23 @@ def test_no_rise_fails():
 def test_wake_time_takes_the_later_in_both_orders():
     assert wake_time(14.8e-6, 6.0e-6) == 14.8e-6
     assert wake_time(6.0e-6, 14.8e-6) == 14.8e-6
+
+
+def test_period_means_of_a_known_wave():
+    period = 390.625e-9
+    time = np.linspace(0, 20 * period, 20001)
+    glitch = 3e-6 * np.sin(2 * np.pi * time / period) ** 3
+    values = 16e-6 + glitch + np.where(time < 5 * period, 8e-6, 0.0)
+    ends, means = period_means(time, values, 0.0, period)
+    assert ends.size == 20
+    assert means[:5] == pytest.approx(24e-6, rel=1e-3)
+    assert means[5:] == pytest.approx(16e-6, rel=1e-3)
+    # Judged on period means, the current is settled at the end of the first period inside the band.
+    settled = settle_time(np.concatenate([[0.0], ends]), np.concatenate([[0.0], means]), 0.0, 0.005)
+    assert settled == pytest.approx(6 * period, rel=1e-6)
+
+
+def test_period_means_need_two_periods():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(RecordError):
+        period_means(time, np.ones_like(time), 0.0, 0.6e-6)

@@ -79,15 +79,21 @@ extracted layout exists yet, and the rows of the model, the logic flow and the p
   chosen with a behavioural loop script, kept outside the repository, that includes the half-period DAC delay.
   In it the loop stayed stable for RC from 0.6 to 1.6 times nominal. The Python model that will carry this
   check (`model.msa_dbfs`) is not built yet.
-- **Quantizer timing.** The comparators decide on the rising edge. The DAC drivers retime their SR-latch outputs
-  on the falling edge, so the excess loop delay is exactly half a period at every corner.
+- **Quantizer timing.** The comparators decide on the rising edge. A latch a bit in the DAC drivers is
+  transparent while CLK is low, so the DAC takes each decision at the falling edge and the excess loop delay is
+  exactly half a period (195 ns) at every corner. The latch closes within two inverters of the rising edge, before
+  any comparator output moves.
+- **Quantizer thresholds.** The summer's common-mode reference is the ladder's centre tap T3, and a slow servo in
+  its CMFB removes the amplifier's own common-mode offset, so both pairs of every differential-difference
+  comparator sit at one common mode. The quantizer gain measured in place is 1.007 to 1.009 at the three corners.
 - **DAC.** Seven cascoded NMOS unit sinks of 2.29 µA (about 2000 µm² of gate each, a series stack of eight
   13/19 devices) are steered out of the INT1 virtual grounds by low-Vt NMOS pairs. Cross-coupled drivers keep
   the crossing of D and DB high, so one switch of a pair is always on. PMOS cascoded sources of 3.5 units feed
-  each side.
-- **Bias.** An amplifier forces VREF across R_b, which is 21 segments of the same res_high_po unit as R_in, and
-  drives the DAC gate line itself through replica units. The unit current is therefore 0.8 V/(7·R_in) over
-  process and temperature, and the modulator gain tracks.
+  each side. The array is drawn (see Layout), and every bench simulates it extracted.
+- **Bias.** An amplifier forces VREF across R_b, which is 21 segments of the same res_high_po unit as R_in. It
+  drives three replica units directly and the DAC gate line through 3.1 kΩ, so the gate-line capacitance adds a
+  zero near the loop crossover. The unit current is therefore 0.8 V/(7·R_in) over process and temperature, and
+  the modulator gain tracks. The ladder current mirrors from 8/8 units on the reference line (0.4 % sigma).
 - **OTAs.** All three are fully differential two-stage Miller OTAs with nfet_01v8 input pairs and continuous-time
   CMFB through res_high_po sensing. Small start-up sinks on the first-stage outputs lift outputs that wake up at
   VSS with the input pair off.
@@ -98,39 +104,52 @@ extracted layout exists yet, and the rows of the model, the logic flow and the p
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machine. It runs every bench of
-`signoff/hoamod.toml` at the corners of the lock and holds each figure to the specification's limits, which
-`signoff/hoamod.limits.toml` holds as an exact copy of the locked file. Only a run whose last line is
+The project needs the `signoff` command, which is installed on the build machine. `signoff/hoamod.toml` holds
+every row of the specification and the project's own rows at the corners of the lock, and includes
+`signoff/hoamod.limits.toml`, an exact copy of the locked file. `signoff/dac_array.toml` judges the drawn DAC
+array alone (DRC, LVS, extraction, its unit sigma and its planted fault). Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 with its reason and best figure.
 
-Set up and run the sign-off, then the tests:
+Build, run the sign-off on both configurations, then the tests:
 
 ```
-make && signoff run signoff/hoamod.toml
+make && signoff run signoff/dac_array.toml && signoff run signoff/hoamod.toml
 make test
 ```
 
-`.ci/run` does both from a clean clone, installs the Python packages it needs and prints the open items and its
-wall time.
+`.ci/run` does all of this from a clean clone, installs the Python packages it needs, and prints the open
+items, the wall and CPU time of each sign-off run and its own wall time.
+
+Runs outside CI, whose results are recorded below: `make crossings` (every block bench at the two crossing
+corners, in `doc/crossings.md`), `make ladder-current`, `make tone-corners` (the transistor tone at ss_cold and
+ff_hot) and `make offset-long` (an 800-code offset record at ss_cold).
 
 ## Benches
 
 | Bench | What it runs | Figures read by rows |
 |---|---|---|
-| `ota1`, `ota2`, `summer` | loop gain and CMFB loop gain broken in place with the real networks and loads (ac) | `pm_deg`, `cm_pm_deg`; also `tail_margin_mv`, `gbw_mhz`, `a0_db` |
+| `ota1`, `ota2`, `summer` | loop gain and CMFB loop gain broken in place with the real networks and loads (ac) | `pm_deg`, `cm_pm_deg`; also `tail_margin_mv`, `gbw_mhz`, `a0_db`, and the summer's `cm_err_mv` against the ladder centre |
 | `summer_wake` | summer waking at PD release with its inputs and outputs starting at VSS (tran) | `ycm_v`, `ydiff_gain_err_pct` |
 | `bias` | regulation loop gain with the DAC gate line as load; start-up after PD and after a supply ramp | `pm_deg`, `settle_us` |
-| `dac` | unit currents into held virtual grounds, 30 mismatch seeds a corner | `dev_pct`; also each stack device's VDS − Vdsat |
-| `quant`, `driver` | ladder, thresholds and decision delay of the seven comparators; crossing of D and DB | `delay_ns`, `thr0_err_mv`, `thr6_err_mv`, `crossing_v` |
+| `dac` | unit currents of the extracted array into held virtual grounds, 30 mismatch seeds a corner | `dev_pct`; also `dev2_pct` to `dev7_pct` and each stack device's VDS − Vdsat |
+| `ladder_current` | bias block into the real ladder, 30 mismatch seeds a corner | `ilad_err_pct`; also the centre-tap voltage |
+| `quant` | the seven comparators driven through the real summer, the ladder fed by the real bias block, slow ramps across each threshold | `delay_ns`, `thr0_err_mv`, `thr6_err_mv`; also every threshold, `step_mv` and `gain` |
+| `driver` | retiming latches and cross-coupled drivers fed by real comparators | `crossing_v` |
 | `wakeup` | whole circuit from PD release with the clock stopped before it | `t_us`, `idd_ma` |
 | `pd` | whole circuit running, then PD high and CLK stopped low | `idd_ua`, and `dv_v` |
-| `offset`, `dc` | whole circuit at zero and at −0.5, 0, +0.5 FS, 200 codes after DV, 5 mismatch seeds for offset | `vos_mv`, `err_pct` |
-| `tone` | whole circuit, −6 dBFS 1 kHz, 2560 coherent codes after DV, typical only | `sndr_db`; also `cpu_s_per_cycle` |
+| `offset`, `dc` | whole circuit at zero and at −0.5, 0, +0.5 FS, 200 codes after DV, 5 mismatch seeds for offset | `vos_mv`, `err_pct`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `rin_kohm`, `c1_pf` |
+| `tone` | whole circuit, −6 dBFS 1 kHz, 2560 coherent codes after DV, typical only | `sndr_db`; also `cpu_s_per_cycle` and the integrator peaks |
+| `dac_alone` (`signoff/dac_array.toml`) | the extracted array alone with bench biases, 30 seeds a corner | `dev_pct` |
+
+Every whole-circuit deck simulates the control logic as the kit-cell netlist that `make` writes from the
+synthesised gates, so the logic's view is not simplified anywhere.
 
 The offset, mean code and SNDR are computed by `benches/post.py` with the code in `model/`. Input estimates
 are the plain mean of the codes with the charge that INT1 gained over the record added, which removes the
-truncation error of a short record. The SNDR uses a rectangular window on the coherent record with the same
+truncation error of a short record. The charge is converted with R_in and C1 as a spare copy of each measures
+at the corner of the run (`rin_kohm`, `c1_pf`), not with their nominal values. The wake-up bench judges the DAC
+current as its mean over each clock period, from a replica unit on the array's own gate and cascode lines. The SNDR uses a rectangular window on the coherent record with the same
 charge term added to the first code, and counts every in-band bin but the tone as noise and distortion.
 
 Whole-circuit runs cost more than the 0.6 s of CPU a clock cycle that the plan budgeted. The tone run of
@@ -159,7 +178,20 @@ eight runs sharing the cores:
 | `tone` | 1 | 67.5 | 67.5 |
 | `wakeup` | 3 | 3.9 | 11.3 |
 
-## Layout
+## DAC array layout
+
+`layout/dac_array.tcl` places the kit's device generators in Magic and draws the wires itself; `make layout`
+writes `build/layout/dac_array.gds`. The seven units are split into sixteen half cells in a 4 × 4 common
+centroid, each unit's halves point-symmetric about the centre, with two dummy cells and a ring of dummy sinks
+around the array. The cascodes and steering pairs sit in a column beside the array, level with their units, and
+the PMOS common-mode sources and cascodes above it in one n-well. `signoff/dac_array.toml` passes DRC (KLayout
+and Magic), LVS (89 devices and 22 ports) and extraction, and its planted fault, a link from each drain half
+landed on the wrong row, is caught by LVS. `make layout-png` draws `doc/dac_array.png` from the GDS.
+
+![DAC array](doc/dac_array.png)
+
+## Repository
+
 
 | Path | Contents |
 |---|---|
@@ -167,6 +199,9 @@ eight runs sharing the cores:
 | `levels/` | integrators, summer network, quantizer and the top level `hoamod` |
 | `rtl/`, `scripts/` | control logic, its synthesis script and the netlister to SPICE |
 | `benches/` | ngspice decks and the post-processing of the whole-circuit records |
+| `layout/` | the Magic script that draws the DAC array |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `crossings/`, `sweeps/` | configurations of the runs outside CI |
 | `model/` | code that turns DOUT into codes, SNDR, input estimates and settling times |
 | `tests/` | pytest tests of `model/`; inputs that we wrote are in `tests/cases/` |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures, crossing runs and the layout picture |
