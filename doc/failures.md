@@ -184,6 +184,19 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 Each attempt ran the same 40 us scratch deck at tt, with the machine shared as above.
 - One transparent-low latch a bit in the DAC drivers in place of two master-slave flip-flops: 166.9 s (−20 %), with the same 78 codes as before and the same wake-up count. Kept.
 - The control logic as its synthesised gate netlist in Icarus under d_cosim, with XSPICE bridges: 164 to 200 s, because every digital event restarts the step at a tenth of its size, which doubled the time points (18,600 to 21,000). Bridge delays of 1 ps, 0.2 ns ramps or 1 ns ramps, and cutting the thermometer or clock inputs, did not change that. With a 100 ns bridge delay Icarus reported time reversal, because ngspice rolled back a step it had already handed over. Dropped, so the kit-cell netlist stays in every deck.
-- Device bypass (`.options bypass=1`): 121.3 s with the latch drivers (−42 % on the start), same time points. Kept.
+- Device bypass (`.options bypass=1`): 121.3 s with the latch drivers (−42 % on the start), same time points. The mean-code error at +0.5 FS and tt moved from 0.1754 to 0.1808 %FS with it (`signoff sim ... dc --corner tt --at vin_fs=0.5`, with and without), 0.0054 %FS against limits of 1 and 0.5 %FS. Kept.
+- Breakpoints after rising clock edges only: 142 s against 167 s with both edges, on the same loaded machine, with RST_INT released after 22 edges and DV raised after 38 as before. Kept.
 - Without the breakpoint source the kit flip-flops flipped again (counter and DV pulses), with the trapezoidal rule, with Gear and with xmu of 0.1 and 0.3. Gear was also slower (95 s against 76 s on a deck without the control logic). The breakpoints stay.
 - A deck with no control logic at all, for this measurement only, cost 57 s with bypass, so the kit-cell logic and its breakpoints hold half of what is left.
+
+### Wake-up figure lost on the extracted array
+- Seen: with the drawn array, `wakeup` stopped with "RHS ... @m.xdut.xdac.xunit0.xsink7 ... invalid", then, with copies driven from the units' inner nets, with a singular matrix.
+- Cause: the extraction renumbers the array's devices and renames its inner nets (xunit0_s7), so neither device probes nor inner-net names of the schematic reach it from the whole-circuit deck.
+- Fix: a replica unit (the bias block's bias_unit) sees the array's gate and cascode lines through E sources, with its drain held at VREF.
+- Run: `signoff sim signoff/hoamod.toml wakeup --corner tt`.
+
+### Replica current read 1.4 % off under device bypass
+- Seen: the replica's bottom-device current (`@m...[id]`) jumped by up to 1.4 % within a few ns of rising edges, with VG steady within 0.37 mV, so the DAC current never settled within 0.5 %. Without bypass the same probe stayed within 0.001 %.
+- Cause: a bypassed device keeps its last evaluated current in the probe, while the matrix uses the linearised value.
+- Fix: the wake-up bench reads the replica's drain current through its held source and judges its mean over each clock period, which the edges' charging currents do not move. wakeup.t_us is 14.65 us at tt (DV), with the DAC current settled at 5.47 us.
+- Run: `signoff sim signoff/hoamod.toml wakeup --corner tt`, and the same deck with bypass off (scratch).
