@@ -90,7 +90,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - The input estimate converted INT1's charge change with the nominal R_in·C1/T at every corner, which errs by the corner's RC spread.
      - minor
      - every whole-circuit deck measures a spare R_in string and C1 at its own corner (``rin_kohm``, ``c1_pf``), and the post script converts with them
-     - ``tests/test_spectrum.py`` (a record whose RC is 25 % off nominal: exact with the corner RC, wrong with the nominal one); ``make offset-long`` (800 codes against 200 at ss_cold, same seeds), recorded in the README
+     - ``tests/test_spectrum.py`` (a record whose RC is 25 % off nominal: exact with the corner RC, wrong with the nominal one); ``make offset-long`` at ss_cold, where R_in·C1 is 623 ns: the 200-code estimates (−1.024 and −0.664 mV) lie within 0.054 mV of the 800-code ones (−0.970 and −0.714 mV) of the same seeds, against 0.30 and 0.18 mV with the nominal factor
    * - V3
      - The quantizer thresholds moved with the summer output common mode (0.93 to 0.94 V) against the 0.900 V ladder centre, and the ladder current passed small mirror units (3.5 % sigma). In place the quantizer gain was 1.20 at tt.
      - major
