@@ -36,9 +36,16 @@ def read_record(path, columns):
     if not rows:
         raise RecordError(f"{path}: empty record")
     table = np.array(rows)
+
+    # Steps shorter than the printed resolution of time repeat a time stamp, and the last row holds the
+    # converged point. Time that runs backwards is still an error.
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise RecordError(f"{path}: time runs backwards")
+    table = table[np.append(steps > 0, True)]
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+    if time.size < 2:
+        raise RecordError(f"{path}: fewer than two time points")
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 

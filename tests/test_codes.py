@@ -91,3 +91,14 @@ def test_code_spread_of_known_sequences():
     assert code_spread([0, 7, 0, 7]) == code_spread([7, 0, 7, 0])
     with pytest.raises(RecordError):
         code_spread([3])
+
+
+def test_repeated_time_keeps_the_last_row():
+    time, waves = read_record(CASES / "dout_repeated_time.txt", ("dout2", "dout1", "dout0"))
+    assert list(time) == pytest.approx([0.0, 1e-7, 2e-7])
+    assert list(waves["dout1"]) == pytest.approx([0.0, 0.1, 0.1])
+
+
+def test_time_running_backwards_fails():
+    with pytest.raises(RecordError):
+        read_record(CASES / "dout_time_backwards.txt", ("dout2", "dout1", "dout0"))

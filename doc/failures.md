@@ -200,3 +200,15 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Cause: a bypassed device keeps its last evaluated current in the probe, while the matrix uses the linearised value.
 - Fix: the wake-up bench reads the replica's drain current through its held source and judges its mean over each clock period, which the edges' charging currents do not move. wakeup.t_us is 14.65 us at tt (DV), with the DAC current settled at 5.47 us.
 - Run: `signoff sim signoff/hoamod.toml wakeup --corner tt`, and the same deck with bypass off (scratch).
+
+### Repeated time stamps in a long record
+- Seen: one tone record at ss_cold stopped in the post script with "time does not increase" after 248.85 us.
+- Cause: ngspice took steps shorter than the 0.1 ps that wrdata prints, so four rows carried the same time.
+- Fix: the record reader keeps the last row of each repeated time stamp, and still fails on time that runs backwards. The record then gave 73.23 dB.
+- Run: the post script on that record (`build/signoff/tone_corners/spec/tone/ss_cold_sample_1`), and `tests/test_codes.py`.
+
+### Tone at ff_hot down to 54.5 dB
+- Seen: `make tone-corners` gave 54.46 and 74.55 dB at ff_hot (two seeds) with x1 peaking at 0.54 to 0.55 V, against 73.23 and 70.90 dB at ss_cold with x1 at 0.18 V.
+- Cause: not found yet. At ff_hot R_in C1 is 392 ns, 0.78 times nominal, so the loop runs near 1.3 times its nominal gain, where the behavioural loop of the plan already reached the swing budget.
+- Fix: none yet. The loop coefficients are to be re-centred with the loop model over the corners' RC spread, and the case stays open in `signoff/pending`.
+- Run: `make tone-corners`.
