@@ -15,16 +15,19 @@ fixed, checked time. There is no dynamic element matching, so the DAC's unit mat
                |                                              +---------+     ladder taps           |
                | i_dac (NRZ)     +-----------+   D/DB[6:0]   +------------+  CLK fall: retime       |
                +-----------------| DAC array |<--------------| DAC driver |<-----------------------+
-                                 | 7 units   |  cross-coupled| 7 flops    |--Q[6:0]--> CTRL --> DOUT[2:0], DV
+                                 | 7 units   |  cross-coupled| 7 latches  |--Q[6:0]--> CTRL --> DOUT[2:0], DV
  VREF --> BIAS (VREF across R_b, PD) --> DAC gate line, OTA and ladder currents   CTRL --> RST_INT
 ```
 
 ## Results
 
-Every figure below comes from the schematic, simulated with junction areas and estimated wire loads. No
-extracted layout exists yet, and the rows of the model, the logic flow and the planted faults are open
-(`signoff/pending`). The table is copied from `spec/table.md` of the CI run (`.ci/run`, which runs
-`signoff run signoff/hoamod.toml`) on a clean clone of commit 0d5a754, made on 2026-12-23.
+The table below is the last full sign-off, the CI run on a clean clone of commit 0d5a754 (2026-12-23). Every
+figure in it comes from the schematic. Since then the DAC drivers retime with latches, the DAC array is drawn
+and simulated extracted, the summer's common mode follows the ladder centre and the bias block was reworked,
+so these figures no longer describe the circuit exactly. A full CI run of the present state was started on a
+clean clone of commit e510086 but had not finished when this README was written. The figures of the present
+state that were run, bench by bench, are under "Present state" below, and the rows of the model, the logic
+flow, two planted circuit faults and one planted logic fault are open (`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,6 +62,35 @@ extracted layout exists yet, and the rows of the model, the logic flow and the p
 | Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | -1.9849 | mV | ss_cold | -1.9849 | -1.1027 | met on the schematic |
 | Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | 2.0873 | mV | ss_cold | 1.7839 | 2.0873 | met on the schematic |
 | Crossing of D and DB, high enough that one steering switch of a pair is always on | at least 1 | 1.4052 | V | ss_cold | 1.4052 | 1.5479 | met on the schematic |
+
+### Present state
+
+Runs of `signoff sim` on the benches of `signoff/hoamod.toml` (or the configuration named), made while the work
+went on, with the DAC array extracted from its layout. The quantizer, summer and bias figures ran before the
+final DAC driver was in, and the whole-circuit figures after every change.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| `offset.vos_mv`, 5 seeds | ±4 | −0.898 to 2.084 | | | schematic, extracted array |
+| `offset.vos_mv`, 2 seeds (`make offset-long`) | ±4 | | −1.024, −0.664 | | schematic, extracted array |
+| `dc.err_pct` at +0.5 FS | ±1 | 0.1808 | | | schematic, extracted array |
+| `wakeup.t_us` | ≤ 20 | 14.65 | | | schematic, extracted array |
+| `wakeup.idd_ma` | ≤ 1.1 | 0.585 | | | schematic, extracted array |
+| `pd.idd_ua` | ≤ 1 | | | 0.0718 | schematic, extracted array |
+| `dac.dev_pct`, sigma of 30 seeds | ≤ 0.07 | 0.0348 | 0.0417 | 0.0295 | extracted array |
+| `dac_alone.dev_pct`, sigma of 30 seeds | ≤ 0.07 | 0.0371 | 0.0425 | 0.0333 | extracted array (`signoff/dac_array.toml`) |
+| `bias.pm_deg` | ≥ 45 | 66.0 | 59.3 | 69.6 | schematic, extracted array |
+| `bias.settle_us` | ≤ 7.5 | 4.08 | 3.01 | 5.16 | schematic, extracted array |
+| `summer.cm_pm_deg` | ≥ 45 | 57.3 | 61.0 | 52.0 | schematic |
+| `quant.gain` | | 1.0081 | 1.0093 | 1.0066 | schematic |
+| `quant.thr0_err_mv`, `thr6_err_mv` | ±10 | 2.78, −2.73 | 3.22, −3.07 | 2.31, −2.17 | schematic |
+| `ladder_current.ilad_err_pct`, sigma of 30 seeds | ≤ 0.5 | 0.40 | 0.40 | 0.42 | schematic |
+| `driver.crossing_v` | ≥ 1 | 1.484 | | 1.548 | schematic |
+| `tone.sndr_db`, 2 seeds (`make tone-corners`) | ≥ 68 | | 73.23, 70.90 | 54.46, 74.55 | schematic, extracted array |
+
+The tone at ff_hot misses 68 dB with one of its two seeds, with x1 peaking at 0.55 V against 0.18 V at
+ss_cold. At ff_hot R_in·C1 is 0.78 times nominal, so the loop runs near 1.3 times its nominal gain. The case is
+open in `signoff/pending`, and the coefficients wait to be re-centred with the loop model.
 
 ## Ports
 
@@ -152,31 +184,30 @@ at the corner of the run (`rin_kohm`, `c1_pf`), not with their nominal values. T
 current as its mean over each clock period, from a replica unit on the array's own gate and cascode lines. The SNDR uses a rectangular window on the coherent record with the same
 charge term added to the first code, and counts every in-band bin but the tone as noise and distortion.
 
-Whole-circuit runs cost more than the 0.6 s of CPU a clock cycle that the plan budgeted. The tone run of
-the CI run named above took 1.553 s a cycle at tt, most of it in the kit's standard cells of the control logic
-and in the transistor-level flip-flops of the DAC drivers, whose edges need short steps. The record lengths
-were kept (2560 codes for the tone, 200 codes after DV for offset and mean code), so the tone bench is the
-longest run, and it starts only after the offset and mean-code runs have been queued. The same CI run took
-93 min 19 s on 8 cores in all, against an aim of 30 minutes.
+### Cost of a whole-circuit cycle
 
-Wall times of the benches in that run, from the time each run folder got its deck to its last file, with up to
-eight runs sharing the cores:
+A whole-circuit cycle cost 1.553 s of CPU at tt in the tone run of the CI run of commit 0d5a754, against the
+0.6 s budgeted, and that CI run took 93 min 19 s. The same 40 µs scratch deck from PD release was run after each
+change, so the changes compare with each other. The design failures record each step under "Cycle cost,
+attempts".
 
-| Bench | Runs | Longest run (min) | All runs (min) |
+| Deck | CPU s for 102 cycles | Time points | Kept |
 |---|---|---|---|
-| `bias` | 3 | 0.2 | 0.6 |
-| `dac` | 90 | < 0.1 | 2.6 |
-| `dc` | 9 | 8.8 | 74.4 |
-| `driver` | 3 | 0.9 | 2.7 |
-| `offset` | 15 | 8.9 | 126.5 |
-| `ota1` | 3 | < 0.1 | < 0.1 |
-| `ota2` | 3 | < 0.1 | < 0.1 |
-| `pd` | 3 | 2.3 | 6.9 |
-| `quant` | 3 | 6.9 | 20.2 |
-| `summer` | 3 | < 0.1 | < 0.1 |
-| `summer_wake` | 3 | < 0.1 | < 0.1 |
-| `tone` | 1 | 67.5 | 67.5 |
-| `wakeup` | 3 | 3.9 | 11.3 |
+| as landed: master-slave flops in the DAC drivers, breakpoints after both clock edges | 209.7 | 11,418 | |
+| one latch a bit in the DAC drivers (same 78 codes) | 166.9 | 11,157 | yes |
+| control logic under d_cosim in Icarus | 164 to 200 | 18,600 to 21,000 | no |
+| latches and device bypass | 121.3 | 11,221 | yes |
+| latches, bypass, breakpoints after rising edges only | 142 against 167 on a busier machine | 9,635 against 11,221 | yes |
+
+The CPU time of a cycle depends on how busy the machine is. With eight simulations sharing the cores, the tone
+runs of `make tone-corners` cost 1.59 to 1.64 s a cycle at ss_cold and ff_hot. The 0.6 s budget is not met,
+and it is listed in `signoff/pending`. Every analog block stays transistors with the same loads, and the control
+logic stays its kit-cell netlist in every deck.
+
+The faster decks give the same answers within what a change of time steps moves. With bypass and without it,
+the mean-code error at +0.5 FS and tt is 0.1808 and 0.1754 %FS. The offset at tt over 5 seeds is −0.898 to
+2.084 mV (−1.526 to 0.804 mV over the 15 runs of the earlier CI run, on the earlier circuit). The tone at tt was
+88.54 dB in the earlier CI run and is not yet run on the present circuit.
 
 ## DAC array layout
 
