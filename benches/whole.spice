@@ -31,10 +31,10 @@ vprobe_plate probe_plate 0 {vref}
 xprobe_capacitor probe_ramp probe_plate int1_capacitor
 
 * SOLVER
-* Breakpoints just after every rising clock edge keep the step short while the kit flip-flops switch. With
-* long steps there, the trapezoidal rule flipped counter and reset flops that should have held. The falling
-* edges need none, which took another 15 % off a cycle with the same wake-up count.
-vbreak breakpoints 0 pulse(0 1 {tpd + tclk/2 + 0.3n} 0.3n 0.3n 1n {tclk})
+* Breakpoints just after every clock edge keep the step short while the kit flip-flops switch. With long
+* steps there, the trapezoidal rule flipped counter and reset flops that should have held. The falling
+* edges need them too: without them DV rose after 18 edges at ff_hot.
+vbreak breakpoints 0 pulse(0 1 {tpd + tclk/2 + 0.3n} 0.3n 0.3n 1n {tclk/2})
 rbreak breakpoints 0 1k
 * Between edges the decks let the step grow to 200 ns, and vntol and abstol are ten times the defaults,
 * which took a quarter off the CPU time of a cycle with the same codes. Device bypass skips the

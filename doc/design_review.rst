@@ -100,7 +100,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - Charge balance makes the mean-code and offset rows pass for any code sequence, so a limit cycle or a clipped INT2 cannot fail them.
      - major
      - the ``offset`` and ``dc`` records print the code spread and the peaks of x1 and x2; the tone runs at ss_cold and ff_hot outside CI, because two more 2560-code runs do not fit the CPU budget
-     - rows ``offset_code_spread``, ``offset_x1_peak``, ``offset_x2_peak``, ``mean_code_spread``, ``mean_code_x1_peak`` and ``mean_code_x2_peak`` at every corner; ``make tone-corners``, recorded in the README
+     - rows ``offset_code_spread``, ``offset_x1_peak``, ``offset_x2_peak``, ``mean_code_spread``, ``mean_code_x1_peak`` and ``mean_code_x2_peak`` at every corner; ``make tone-corners``: 73.23 and 70.90 dB at ss_cold, 54.46 and 74.55 dB at ff_hot with x1 at 0.55 V, from runs with breakpoints after rising edges only, which flipped a control flop at ff_hot; open in ``signoff/pending``
    * - V5
      - ``dac.dev_pct`` compared unit 1 with a mean that holds the unit, which shrinks its spread by √(6/7).
      - minor

@@ -25,7 +25,8 @@ The table below is the last full sign-off, the CI run on a clean clone of commit
 figure in it comes from the schematic. Since then the DAC drivers retime with latches, the DAC array is drawn
 and simulated extracted, the summer's common mode follows the ladder centre and the bias block was reworked,
 so these figures no longer describe the circuit exactly. A full CI run of the present state was started on a
-clean clone of commit e510086 but had not finished when this README was written. The figures of the present
+clean clone but stopped, because a wake-up run at ff_hot showed DV early with breakpoints after rising edges
+only, and the breakpoints were put back after both edges. The figures of the present
 state that were run, bench by bench, are under "Present state" below, and the rows of the model, the logic
 flow, two planted circuit faults and one planted logic fault are open (`signoff/pending`).
 
@@ -90,7 +91,9 @@ final DAC driver was in, and the whole-circuit figures after every change.
 
 The tone at ff_hot misses 68 dB with one of its two seeds, with x1 peaking at 0.55 V against 0.18 V at
 ss_cold. At ff_hot R_in·C1 is 0.78 times nominal, so the loop runs near 1.3 times its nominal gain. The case is
-open in `signoff/pending`, and the coefficients wait to be re-centred with the loop model.
+open in `signoff/pending`. The tone-corner and 800-code runs were made with breakpoints after rising clock
+edges only, which let a control flop flip at ff_hot, so the ff_hot tone must be run again before the
+coefficients are re-centred with the loop model.
 
 ## Ports
 
@@ -197,7 +200,7 @@ attempts".
 | one latch a bit in the DAC drivers (same 78 codes) | 166.9 | 11,157 | yes |
 | control logic under d_cosim in Icarus | 164 to 200 | 18,600 to 21,000 | no |
 | latches and device bypass | 121.3 | 11,221 | yes |
-| latches, bypass, breakpoints after rising edges only | 142 against 167 on a busier machine | 9,635 against 11,221 | yes |
+| latches, bypass, breakpoints after rising edges only (DV early at ff_hot) | 142 against 167 on a busier machine | 9,635 against 11,221 | no |
 
 The CPU time of a cycle depends on how busy the machine is. With eight simulations sharing the cores, the tone
 runs of `make tone-corners` cost 1.59 to 1.64 s a cycle at ss_cold and ff_hot. The 0.6 s budget is not met,

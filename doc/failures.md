@@ -185,7 +185,7 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - One transparent-low latch a bit in the DAC drivers in place of two master-slave flip-flops: 166.9 s (−20 %), with the same 78 codes as before and the same wake-up count. Kept.
 - The control logic as its synthesised gate netlist in Icarus under d_cosim, with XSPICE bridges: 164 to 200 s, because every digital event restarts the step at a tenth of its size, which doubled the time points (18,600 to 21,000). Bridge delays of 1 ps, 0.2 ns ramps or 1 ns ramps, and cutting the thermometer or clock inputs, did not change that. With a 100 ns bridge delay Icarus reported time reversal, because ngspice rolled back a step it had already handed over. Dropped, so the kit-cell netlist stays in every deck.
 - Device bypass (`.options bypass=1`): 121.3 s with the latch drivers (−42 % on the start), same time points. The mean-code error at +0.5 FS and tt moved from 0.1754 to 0.1808 %FS with it (`signoff sim ... dc --corner tt --at vin_fs=0.5`, with and without), 0.0054 %FS against limits of 1 and 0.5 %FS. Kept.
-- Breakpoints after rising clock edges only: 142 s against 167 s with both edges, on the same loaded machine, with RST_INT released after 22 edges and DV raised after 38 as before. Kept.
+- Breakpoints after rising clock edges only: 142 s against 167 s with both edges, on the same loaded machine, with RST_INT released after 22 edges and DV raised after 38 at tt. At ff_hot, though, DV rose after 18 edges (`wakeup` at ff_hot, wakeup.dv_us 7.23), so a kit flip-flop flipped at a falling edge. Dropped: the breakpoints follow both edges again.
 - Without the breakpoint source the kit flip-flops flipped again (counter and DV pulses), with the trapezoidal rule, with Gear and with xmu of 0.1 and 0.3. Gear was also slower (95 s against 76 s on a deck without the control logic). The breakpoints stay.
 - A deck with no control logic at all, for this measurement only, cost 57 s with bypass, so the kit-cell logic and its breakpoints hold half of what is left.
 
@@ -210,5 +210,5 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 ### Tone at ff_hot down to 54.5 dB
 - Seen: `make tone-corners` gave 54.46 and 74.55 dB at ff_hot (two seeds) with x1 peaking at 0.54 to 0.55 V, against 73.23 and 70.90 dB at ss_cold with x1 at 0.18 V.
 - Cause: not found yet. At ff_hot R_in C1 is 392 ns, 0.78 times nominal, so the loop runs near 1.3 times its nominal gain, where the behavioural loop of the plan already reached the swing budget.
-- Fix: none yet. The loop coefficients are to be re-centred with the loop model over the corners' RC spread, and the case stays open in `signoff/pending`.
+- Fix: none yet. The loop coefficients are to be re-centred with the loop model over the corners' RC spread, and the case stays open in `signoff/pending`. These runs were made with breakpoints after rising clock edges only, which let a kit flip-flop flip at ff_hot (DV after 18 edges in a wake-up run), so the ff_hot figures may hold a flipped control flop and must be run again.
 - Run: `make tone-corners`.
