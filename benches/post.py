@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.codes import (  # noqa: E402
     RecordError, code_spread, code_volts, codes_from_waves, read_echoed, read_record, sample)
-from model.settling import first_rise, period_means, settle_time, wake_time  # noqa: E402
+from model.settling import final_level, first_rise, period_means, settle_time, wake_time  # noqa: E402
 from model.spectrum import in_band_sndr, input_estimate, volt_samples  # noqa: E402
 
 CLOCK_HZ = 2.56e6
@@ -104,11 +104,15 @@ def wakeup(arguments):
     data_valid = first_rise(time, waves["dv"], vdd / 2, start) - start
     # The DAC returns charge once a period, so its current is judged as a mean over each clock period.
     ends, means = period_means(time, waves["idac"], start, PERIOD)
-    settled = settle_time(np.concatenate([[start], ends]), np.concatenate([[0.0], means]), start, 0.005)
+    # Its final value is the mean of the last 16 periods (6.25 us), which the ripple of single periods
+    # (about 0.3 % at ss_cold) would otherwise shift.
+    final = final_level(means, 16)
+    settled = settle_time(np.concatenate([[start], ends]), np.concatenate([[0.0], means]), start, 0.005,
+                          final=final)
     print(f"t_us = {1e6 * wake_time(data_valid, settled):.3f}")
     print(f"dv_us = {1e6 * data_valid:.3f}")
     print(f"dac_settle_us = {1e6 * settled:.3f}")
-    print(f"idac_final_ua = {1e6 * means[-1]:.4f}")
+    print(f"idac_final_ua = {1e6 * final:.4f}")
 
 
 def main():

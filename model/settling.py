@@ -50,6 +50,15 @@ def period_means(time, values, start, period):
     return edges[1:], np.diff(at_edges) / period
 
 
+def final_level(means, count):
+    """Mean of the last `count` period means. The code pattern kicks the DAC gate line a little
+    differently each period, so one period alone is a noisy estimate of the level it settles to."""
+    means = np.asarray(means, dtype=float)
+    if count < 1 or means.size < 2 * count:
+        raise RecordError(f"{means.size} period means are too few for a final level over {count}")
+    return float(means[-count:].mean())
+
+
 def first_rise(time, values, threshold, start=None):
     """First time after `start` that `values` cross `threshold` upwards."""
     time = np.asarray(time, dtype=float)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.codes import RecordError
-from model.settling import first_rise, period_means, settle_time, wake_time
+from model.settling import final_level, first_rise, period_means, settle_time, wake_time
 
 
 def test_exponential_settles_at_known_time():
@@ -62,3 +62,24 @@ def test_period_means_need_two_periods():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(RecordError):
         period_means(time, np.ones_like(time), 0.0, 0.6e-6)
+
+
+def test_final_level_ignores_a_low_last_period():
+    # Inside the band from period 11 on, with +-0.35 % ripple, and a last period 0.25 % low. Judged against that last
+    # period the +0.35 % periods fall outside 0.5 %; against the mean of the last 16 they do not.
+    rng = np.random.default_rng(7)
+    means = np.concatenate([np.linspace(0.0, 0.99, 10), 1 + 0.0035 * rng.uniform(-1, 1, 90)])
+    means[60] = 1.0035
+    means[-1] = 0.9975
+    ends = np.arange(1, means.size + 1, dtype=float)
+    time = np.concatenate([[0.0], ends])
+    values = np.concatenate([[0.0], means])
+    assert settle_time(time, values, 0.0, 0.005) > 60
+    final = final_level(means, 16)
+    assert final == pytest.approx(1.0, abs=0.002)
+    assert settle_time(time, values, 0.0, 0.005, final=final) == pytest.approx(11.0)
+
+
+def test_final_level_needs_enough_periods():
+    with pytest.raises(RecordError):
+        final_level(np.ones(20), 16)

@@ -212,3 +212,9 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Cause: not found yet. At ff_hot R_in C1 is 392 ns, 0.78 times nominal, so the loop runs near 1.3 times its nominal gain, where the behavioural loop of the plan already reached the swing budget.
 - Fix: none yet. The loop coefficients are to be re-centred with the loop model over the corners' RC spread, and the case stays open in `signoff/pending`. These runs were made with breakpoints after rising clock edges only, which let a kit flip-flop flip at ff_hot (DV after 18 edges in a wake-up run), so the ff_hot figures may hold a flipped control flop and must be run again.
 - Run: `make tone-corners`.
+
+### Wake-up at ss_cold read as 39 us
+- Seen: the CI run of commit d514ebc gave `wakeup.t_us` 39.062 us at ss_cold, 14.65 us at tt and ff_hot. DV rose at 14.65 us.
+- Cause: the DAC current was within 0.4 % of its level from 7.6 us on, but its period means ripple by about ±0.35 % with the code pattern, and the band was drawn around the last period alone, which sat 0.25 % low.
+- Fix: the final level is the mean of the last 16 periods (`model.settling.final_level`). The same record then gives the DAC current settled at 6.25 us and `t_us` 14.65 us.
+- Run: `signoff sim signoff/hoamod.toml wakeup --corner ss_cold`, and `tests/test_settling.py`.
