@@ -94,6 +94,7 @@ def mean_code(arguments):
     estimate = input_estimate(code_volts(codes), step)
     print(f"err_pct = {100 * (estimate - applied) / FULL_SCALE_PP:.4f}")
     print_loop_state(codes, peaks)
+    return estimate
 
 
 def wakeup(arguments):
