@@ -66,3 +66,11 @@ ladder-current: build/layout/dac_array.gds
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim -j $(CROSSINGS_CORES) --out build/signoff/ladder_current.$$corner crossings/ladder_current.toml ladder_current --corner $$corner --samples 30 || exit 1; \
 	done
+
+# CONTROL LOGIC
+.PHONY: logic flow
+logic:
+	python3 scripts/logic_bench.py
+
+flow:
+	python3 scripts/flow_bench.py

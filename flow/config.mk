@@ -9,8 +9,9 @@ export VERILOG_FILES = $(HOAMOD_FLOW_DIR)/../rtl/hoamod_ctrl.sv
 export SDC_FILE = $(HOAMOD_FLOW_DIR)/constraint.sdc
 
 # CORNERS
-# The stock flow repairs one corner unless it is given both. Both libraries are the kit's at -40 C,
-# 1.60 V below the ss_cold supply and 1.95 V above the ff_hot one.
+# The stock flow repairs one corner unless it is given both. The slow library (1.60 V) lies below the
+# ss_cold supply and the fast one (1.95 V) above the ff_hot supply. At -40 C both time worse on this
+# layout than the kit's 100 C libraries at the same supplies.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(HOAMOD_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HOAMOD_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -36,6 +36,7 @@ MSA_TONE_PERIODS = 8   # 20480 codes, 80 bins in band
 SETTLE_CODES = 1024
 DC_SETTLE_CODES = 18   # edges from the release of the integrators to the first code of the dc bench
 MSA_SCAN_DBFS = np.arange(-12.0, 1.5, 1.0)
+RISE_SPAN_DB = 3.0
 
 SCALAR_FIGURES = (
     "rin_ohm", "c1_f", "r2_ohm", "c2_f",
@@ -203,6 +204,7 @@ class Loop:
     dac_weights: np.ndarray   # 2 R_in Iu_i: the step in v when unit i turns on
     dac_floor: float   # v with every unit off
     steps: tuple = field(repr=False)   # (phi, g0, g1, gv) for FREE, HELD1, HELD2, HELD_BOTH
+    noise_shape: object = None   # relative PSD of the input noise against frequency, flat if None
 
 
 def from_blocks(figures):
@@ -223,12 +225,6 @@ def from_blocks(figures):
     )
 
 
-def with_figures(loop, **changes):
-    figures = dict(loop.figures)
-    figures.update(changes)
-    return from_blocks(figures)
-
-
 # ---- NOISE ----
 
 def noise_sequence(rms, count, period, rng, shape=None):
@@ -237,6 +233,7 @@ def noise_sequence(rms, count, period, rng, shape=None):
     A flat PSD by default. `shape` gives a relative PSD as a function of frequency in Hz (for example
     1 + corner / f), which is imposed on white noise in the frequency domain.
     """
+    # Drawn even at zero rms, so that the comparator noise of a seed does not depend on the input noise.
     white = rng.standard_normal(count)
     if rms == 0:
         return np.zeros(count)
@@ -307,7 +304,7 @@ def simulate(loop, input_volts, seed):
     count = drive.size
     rng = np.random.default_rng(seed)
     drive = drive + figures["input_offset_v"] + noise_sequence(
-        figures["input_noise_v"], count, loop.period, rng)
+        figures["input_noise_v"], count, loop.period, rng, loop.noise_shape)
     comparator_noise = rng.normal(0.0, figures["comparator_noise_v"], (count, UNITS))
 
     # INPUT ON THE SUBSTEP GRID
@@ -341,6 +338,8 @@ def simulate(loop, input_volts, seed):
         # DECISION ON THE RISING EDGE
         fired = z[Y] + comparator_noise[k] > thresholds
         y_decided[k] = z[Y]
+        # The code counts the comparators that fired. A bubble would read differently through the
+        # encoder in CTRL, but thresholds 114 mV apart never cross with millivolts of noise.
         codes[k] = int(np.count_nonzero(fired))
         decided = floor + float(weights @ fired)
         dac_volts[k] = decided
@@ -422,24 +421,27 @@ def sndr_db(loop, seed, amplitude_dbfs=-6.0):
     return value
 
 
-def largest_stable(amplitudes_dbfs, sndrs_db, x1_peaks_v, x2_peaks_v, swing_v):
+def largest_stable(amplitudes_dbfs, sndrs_db, x1_peaks_v, x2_peaks_v, swing_v, span_db=RISE_SPAN_DB):
     """Largest amplitude up to which, in ascending order, both integrators stay inside the swing and
-    the SNDR rises from each amplitude to the next. The lowest amplitude is judged on the swing alone.
-    Returns minus infinity when even the lowest fails."""
+    the SNDR still rises with amplitude.
+
+    The rise is judged against the highest amplitude at least `span_db` lower, because the floor of a
+    weakly shaped loop is tonal and can dip by a dB or so from one step to the next. Amplitudes with
+    none that far below are judged on the swing alone. Returns minus infinity when even the lowest fails.
+    """
     table = sorted(zip(amplitudes_dbfs, sndrs_db, x1_peaks_v, x2_peaks_v))
     if not table or any(not all(map(math.isfinite, row)) for row in table):
         raise ValueError("amplitude scan empty or not finite")
     if len({row[0] for row in table}) != len(table):
         raise ValueError("amplitude scan repeats an amplitude")
     largest = -math.inf
-    previous = None
-    for amplitude, sndr, x1_peak, x2_peak in table:
+    for index, (amplitude, sndr, x1_peak, x2_peak) in enumerate(table):
+        below = [row[1] for row in table[:index] if row[0] <= amplitude - span_db + 1e-9]
         inside = max(x1_peak, x2_peak) < swing_v
-        rising = previous is None or sndr > previous
+        rising = not below or sndr > below[-1]
         if not (inside and rising):
             break
         largest = amplitude
-        previous = sndr
     return largest
 
 
@@ -460,11 +462,10 @@ def _largest(loop, rows):
 
 def msa_dbfs(loop, seed):
     """Largest 1 kHz tone, on a 1 dB grid from -12 dBFS, with every integrator inside its linear swing
-    and the SNDR still rising with amplitude.
+    and the SNDR still rising with amplitude (over 3 dB, see largest_stable).
 
     Every amplitude runs with the same seed, so the input noise is the same sequence at each step and
-    a rise of 1 dB stands well clear of the scatter. A loop without noise has a tonal floor that moves
-    by several dB from one amplitude to the next, which can stop the scan early.
+    does not blur the rise.
     """
     return _largest(loop, msa_scan(loop, seed))
 

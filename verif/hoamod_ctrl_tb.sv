@@ -8,7 +8,7 @@ module hoamod_ctrl_tb;
     localparam int RESET_EDGES = 22;   // two synchroniser flops, then 20 cycles of RST_INT
     localparam int DV_EDGES = 38;      // 16 cycles more to DV
     localparam int NONE = -1;
-    localparam int REPORTED = 20;
+    localparam int PRINTED_FAILURES = 20;
 
     logic       clk = 1'b0;
     logic       pd = 1'bx;
@@ -40,8 +40,8 @@ module hoamod_ctrl_tb;
         checks++;
         if (!ok) begin
             failures++;
-            if (failures <= REPORTED)
-                $display("FAIL %0t ns %s: %s (pd=%b clk=%b rst_int=%b dv=%b dout=%b, model rst_int=%b dv=%b dout=%b)",
+            if (failures <= PRINTED_FAILURES)
+                $display("FAIL %0.1f ns %s: %s (pd=%b clk=%b rst_int=%b dv=%b dout=%b, model rst_int=%b dv=%b dout=%b)",
                          $realtime, scenario, what, pd, clk, rst_int, dv, dout,
                          model_rst_int, model_dv, model_dout);
         end
@@ -138,6 +138,8 @@ module hoamod_ctrl_tb;
 
     task automatic interrupt(input int edges, input phase_t phase);
         int start;
+        bit next_clk;
+        int next_rises;
         scenario = $sformatf("PD after %0d edges, %s", edges, phase.name());
         to_level(phase == HIGH ? 1'b0 : 1'b1);
 
@@ -147,8 +149,8 @@ module hoamod_ctrl_tb;
             slot(1, .pd_early(0));
             start = rises;
             while (1) begin
-                bit next_clk = ~clk;
-                int next_rises = rises + next_clk - start;
+                next_clk = ~clk;
+                next_rises = rises - start + int'(next_clk);
                 if (phase == AT_EDGE && next_clk && next_rises == edges + 1) begin
                     slot(1, .pd_at_edge(1));
                     break;
@@ -166,12 +168,12 @@ module hoamod_ctrl_tb;
     endtask
 
     // CLOCK STOPPED ON THE PD EDGE
-    // PD rises 'awake_edges' rising edges after its release, in the high phase, in the low phase or with
-    // a rising edge. The clock gives 'after' more rising edges and stops, PD is released with the clock
-    // still stopped, and the clock restarts late.
+    // PD rises 'awake_edges' rising edges after its release, in the low phase, together with the next
+    // rising edge, or in the high phase after it. The clock gives 'after' more rising edges and stops,
+    // PD is released with the clock still stopped, and the clock restarts late.
     task automatic stop_on_power_down(input int awake_edges, input phase_t phase, input int after, input bit level);
         scenario = $sformatf("PD %0d edges after release, %s, clock stopped %0d edges later, %s",
-                             awake_edges, phase.name(), after, level ? "high" : "low");
+                             awake_edges + (phase == HIGH), phase.name(), after, level ? "high" : "low");
         to_level(1'b1);
         slot(1);
         slot(1, .pd_early(0));
@@ -202,6 +204,9 @@ module hoamod_ctrl_tb;
     endtask
 
     // SEQUENCE
+    // PD is asserted with DV high, in the synchroniser and in the settling count.
+    int awake [3] = '{DV_EDGES + 4, 1, 30};
+
     initial begin
         slot(0, .pd_early(1));
         stopped(4);
@@ -217,8 +222,9 @@ module hoamod_ctrl_tb;
             interrupt(edges, AT_EDGE);
         end
 
-        for (int state = 0; state < 3; state++) begin
-            int awake_edges = state == 0 ? DV_EDGES + 4 : state == 1 ? 1 : 30;
+        foreach (awake[state]) begin
+            int awake_edges;
+            awake_edges = awake[state];
             stop_on_power_down(awake_edges, AT_EDGE, 0, 1'b1);
             stop_on_power_down(awake_edges, HIGH, 0, 1'b1);
             stop_on_power_down(awake_edges, LOW, 0, 1'b0);
