@@ -111,9 +111,10 @@ coefficients are re-centred with the loop model.
 
 - **Loop.** x1 = ∫(u − v), x2 = ∫x1 and y = 0.5·(u + x1 + 0.714·x2) at the quantizer. With R_in = 50 kΩ,
   C1 = 10 pF, R2 = 200 kΩ and C2 = 5 pF the loop coefficients are k1 = 0.78·fs and k2 = 0.22·fs². They were
-  chosen with a behavioural loop script, kept outside the repository, that includes the half-period DAC delay.
-  In it the loop stayed stable for RC from 0.6 to 1.6 times nominal. The Python model that will carry this
-  check (`model.msa_dbfs`) is not built yet.
+  chosen with the half-period DAC delay included. The Python model (`model/loop.py`, `doc/loop_model.md`)
+  gives 77 dB and a largest stable tone of −1 dBFS from 0.8 to 1.28 times the nominal loop gain with every
+  block at its budget. x1 reaches 0.55 V at 1.28 times (ff_hot, where R_in·C1 is 0.78 times nominal) and clips
+  from 1.4 times upward, and the linear loop is unstable at 1.6 times.
 - **Quantizer timing.** The comparators decide on the rising edge. A latch a bit in the DAC drivers is
   transparent while CLK is low, so the DAC takes each decision at the falling edge and the excess loop delay is
   exactly half a period (195 ns) at every corner. The latch closes within two inverters of the rising edge, before
@@ -236,6 +237,8 @@ landed on the wrong row, is caught by LVS. `make layout-png` draws `doc/dac_arra
 | `layout/` | the Magic script that draws the DAC array |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `crossings/`, `sweeps/` | configurations of the runs outside CI |
-| `model/` | code that turns DOUT into codes, SNDR, input estimates and settling times |
-| `tests/` | pytest tests of `model/`; inputs that we wrote are in `tests/cases/` |
-| `doc/` | design review table, design failures, crossing runs and the layout picture |
+| `model/` | the loop model, the block runs that feed it, and the code that turns DOUT into codes, SNDR, input estimates and settling times |
+| `verif/` | self-checking testbench and reset test of the control logic, with its behavioural model |
+| `flow/` | OpenROAD flow settings, constraints and timing script of the control logic |
+| `tests/` | pytest tests of `model/` and the bench scripts; inputs that we wrote are in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design failures, crossing runs, loop model notes and plots |

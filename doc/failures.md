@@ -209,9 +209,10 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 
 ### Tone at ff_hot down to 54.5 dB
 - Seen: `make tone-corners` gave 54.46 and 74.55 dB at ff_hot (two seeds) with x1 peaking at 0.54 to 0.55 V, against 73.23 and 70.90 dB at ss_cold with x1 at 0.18 V.
-- Cause: not found yet. At ff_hot R_in C1 is 392 ns, 0.78 times nominal, so the loop runs near 1.3 times its nominal gain, where the behavioural loop of the plan already reached the swing budget.
-- Fix: none yet. The loop coefficients are to be re-centred with the loop model over the corners' RC spread, and the case stays open in `signoff/pending`. These runs were made with breakpoints after rising clock edges only, which let a kit flip-flop flip at ff_hot (DV after 18 edges in a wake-up run), so the ff_hot figures may hold a flipped control flop and must be run again.
+- Cause: a flipped control flop. These runs had breakpoints after rising clock edges only, which let a kit flip-flop flip at ff_hot (DV after 18 edges in a wake-up run). At ff_hot R_in C1 is 392 ns, 0.78 times nominal, so the loop also runs near 1.3 times its nominal gain, close to the swing budget.
+- Fix: breakpoints after both clock edges again (commit d514ebc).
 - Run: `make tone-corners`.
+- Rerun: with breakpoints after both clock edges, `signoff sim -j 2 --corner ff_hot --out build/signoff/tone_ff_hot sweeps/tone_corners.toml tone` gave 69.90 and 72.71 dB (two seeds) with x1 peaking at 0.50 to 0.52 V. The 54.46 dB record held a flipped control flop, and the case is closed. The loop model puts x1 at 0.55 V at the same loop gain, 1.28 times nominal (`doc/loop_model.md`).
 
 ### Wake-up at ss_cold read as 39 us
 - Seen: the CI run of commit d514ebc gave `wakeup.t_us` 39.062 us at ss_cold, 14.65 us at tt and ff_hot. DV rose at 14.65 us.
