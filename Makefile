@@ -21,12 +21,16 @@ $(CTRL)/hoamod_ctrl.spice: $(CTRL)/hoamod_ctrl.json scripts/netlist_spice.py
 # RUNS OUTSIDE CI
 # The tone at the two extreme corners and an 800-code offset record at ss_cold, two mismatch seeds each,
 # the fewest that signoff draws. A 2560-code record costs about 40 minutes, so CI runs the tone at typical only.
-.PHONY: tone-corners offset-long
+.PHONY: tone-corners offset-long overload
 tone-corners: all
 	signoff sim -j 4 --out build/signoff/tone_corners sweeps/tone_corners.toml tone
 
 offset-long: all
 	signoff sim -j 4 --out build/signoff/offset_long sweeps/offset_long.toml offset offset_long
+
+# The overload case of the loop model on transistors at tt, about 3400 cycles on one core.
+overload: all
+	signoff sim --out build/signoff/overload sweeps/overload.toml overload --corner tt
 
 test:
 	python3 -m pytest -q tests

@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.codes import (  # noqa: E402
     RecordError, code_spread, code_volts, codes_from_waves, read_echoed, read_record, sample)
-from model.settling import final_level, first_rise, period_means, settle_time, wake_time  # noqa: E402
+from model.settling import (  # noqa: E402
+    final_level, first_rise, period_means, period_peaks, recovery_cycles, settle_time, wake_time)
 from model.spectrum import in_band_sndr, input_estimate, volt_samples  # noqa: E402
 
 CLOCK_HZ = 2.56e6
@@ -116,16 +117,33 @@ def wakeup(arguments):
     print(f"idac_final_ua = {1e6 * final:.4f}")
 
 
+def overload(arguments):
+    """Recovery after the overload: cycles until x1 and x2 stay within 1.25 times their own peaks over the
+    last 384 codes of the tone that follows."""
+    time, waves = read_record(run_folder() / arguments.record, STATES)
+    codes = codes_from_waves(time, waves, corner_vdd(), arguments.first_edge, PERIOD, arguments.count)
+    peaks = [period_peaks(time, waves[f"{name}p"] - waves[f"{name}n"], arguments.first_edge, PERIOD,
+                          arguments.count) for name in ("x1", "x2")]
+    end = arguments.overload_codes
+    print(f"recovery_cycles = {recovery_cycles(peaks, end, 384)}")
+    print(f"overload_mean_code = {codes[:end].mean():.4f}")
+    for name, trace in zip(("x1", "x2"), peaks):
+        print(f"{name}_overload_peak_v = {trace[:end].max():.4f}")
+        print(f"{name}_tone_peak_v = {trace[-384:].max():.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tone", "offset", "dc", "wakeup"])
+    parser.add_argument("figure", choices=["tone", "offset", "dc", "wakeup", "overload"])
     parser.add_argument("--record", default="record.txt")
     parser.add_argument("--first-edge", type=float, help="first rising CLK edge of the record, s")
     parser.add_argument("--count", type=int, help="codes in the record")
     parser.add_argument("--tone-hz", type=float, default=1e3)
     parser.add_argument("--pd-fall", type=float, help="time of PD falling, s")
+    parser.add_argument("--overload-codes", type=int, help="codes of the record under overload")
     arguments = parser.parse_args()
-    action = {"tone": tone, "offset": offset, "dc": mean_code, "wakeup": wakeup}[arguments.figure]
+    actions = {"tone": tone, "offset": offset, "dc": mean_code, "wakeup": wakeup, "overload": overload}
+    action = actions[arguments.figure]
     try:
         action(arguments)
     except (RecordError, KeyError, ValueError) as error:

@@ -30,7 +30,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - Meeting 0.07 % unit sigma leaves the worst of ten loop seeds at 67.2 dB.
      - major
      - design target 0.04 %
-     - ``sndr`` row of the model (pending)
+     - ``sndr`` row of the model at every corner and ten seeds, with the unit currents of the extracted array
    * - R4
      - A pfet_01v8 input pair at a 0.9 V common mode leaves no tail headroom at 1.7 V.
      - blocker
@@ -55,7 +55,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - A clock that stops within two cycles of PD leaves a plain synchroniser holding DV high through power-down.
      - major
      - PD clears the synchroniser, counter, DV and DOUT asynchronously and asserts RST_INT
-     - ``pd`` bench stops CLK after PD rises and prints ``dv_v``; Icarus logic bench (pending)
+     - ``pd`` bench stops CLK after PD rises and prints ``dv_v``; the ``logic`` bench stops the clock on the PD edge and restarts it late, at RTL and gate level
    * - R9
      - Bias settling budgeted at the 7.5 µs limit at tt leaves 9.3 µs at ss_cold.
      - major
@@ -70,7 +70,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - The input resistance is 2·(R_in ∥ R_u), each DAC side swings ±3.5·Iu, the summer reaches ±0.225 V a side at ff_hot, and PMOS-source flicker exceeded the DAC noise share.
      - minor
      - corrected port table; R_u = 4·R_in; ±0.25 V swing budget; larger common-mode sources
-     - ``dc`` bench; ``.noise`` run of the model (pending)
+     - ``dc`` bench; ``.noise`` run of the loop filter and DAC in the ``model`` bench (20 µV in band at every corner)
    * - S1
      - At ss_cold the summer wakes with its inputs and outputs at VSS. Its input pair is off, the first-stage CMFB cannot act through it, and both outputs can stay near 0 V after the inputs return to 0.9 V.
      - major
@@ -100,9 +100,19 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - Charge balance makes the mean-code and offset rows pass for any code sequence, so a limit cycle or a clipped INT2 cannot fail them.
      - major
      - the ``offset`` and ``dc`` records print the code spread and the peaks of x1 and x2; the tone runs at ss_cold and ff_hot outside CI, because two more 2560-code runs do not fit the CPU budget
-     - rows ``offset_code_spread``, ``offset_x1_peak``, ``offset_x2_peak``, ``mean_code_spread``, ``mean_code_x1_peak`` and ``mean_code_x2_peak`` at every corner; ``make tone-corners``: 73.23 and 70.90 dB at ss_cold, 54.46 and 74.55 dB at ff_hot with x1 at 0.55 V, from runs with breakpoints after rising edges only, which flipped a control flop at ff_hot; open in ``signoff/pending``
+     - rows ``offset_code_spread``, ``offset_x1_peak``, ``offset_x2_peak``, ``mean_code_spread``, ``mean_code_x1_peak`` and ``mean_code_x2_peak`` at every corner; ``make tone-corners``: 73.23 and 70.90 dB at ss_cold; at ff_hot, run again with breakpoints after both clock edges, 69.90 and 72.71 dB with x1 at 0.50 to 0.52 V
    * - V5
      - ``dac.dev_pct`` compared unit 1 with a mean that holds the unit, which shrinks its spread by √(6/7).
      - minor
      - the deviation is scaled by √(7/6), with a comment in the deck
      - ``dac_sigma`` row on the extracted array
+   * - M1
+     - The loop model with every block at its budget clips x1 from 1.4 times the nominal loop gain and is unstable at 1.6 times, where the plan expected stability from 0.6 to 1.6 times.
+     - minor
+     - none in the levels: the corners span 0.78 to 1.28 times, where the model keeps 77 dB and x1 stays at 0.55 V or less. A re-centred set (C1 of 15 pF) holds 1.4 times but needs C1 outside the architecture's range and loses 2.5 dB at 0.8 times. Listed in ``signoff/pending``
+     - ``scripts/loop_sweep.py`` (``doc/loop_model.md``); ``loop_stable`` at every corner; transistor tone at ff_hot
+   * - M2
+     - The comparator noise estimate of the model bench is 1.2 to 1.6 mV rms, above the 1 mV budget of the architecture.
+     - minor
+     - none: comparator noise enters where the quantisation error does and is shaped with it, and the model carries the measured figure into ``sndr``
+     - ``model`` bench (``comparator_noise_uv``) and the ``sndr`` row

@@ -77,3 +77,28 @@ def first_rise(time, values, threshold, start=None):
 def wake_time(data_valid, current_settled):
     """The later of DV rising and the DAC current settling, both from PD falling."""
     return max(data_valid, current_settled)
+
+
+def period_peaks(time, values, first_edge, period, count):
+    """Largest magnitude of `values` over each of `count` periods centred on the edges from `first_edge`."""
+    time = np.asarray(time, dtype=float)
+    values = np.abs(np.asarray(values, dtype=float))
+    edges = first_edge + (np.arange(count + 1) - 0.5) * period
+    if time.size != values.size or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise RecordError("the periods do not fit the record")
+    starts = np.searchsorted(time, edges[:-1])
+    stops = np.searchsorted(time, edges[1:])
+    if np.any(stops <= starts):
+        raise RecordError("a period holds no time point")
+    return np.array([values[a:b].max() for a, b in zip(starts, stops)])
+
+
+def recovery_cycles(peaks, start, reference_count, margin=1.25):
+    """Periods from `start` until every trace in `peaks` stays within `margin` times its own largest
+    peak over the last `reference_count` periods."""
+    peaks = np.atleast_2d(np.asarray(peaks, dtype=float))
+    if not 0 <= start < peaks.shape[1] - reference_count or reference_count < 1:
+        raise RecordError("too few periods after the start for a reference")
+    reference = peaks[:, -reference_count:].max(axis=1, keepdims=True)
+    outside = np.any(peaks[:, start:] > margin * reference, axis=0)
+    return int(np.flatnonzero(outside)[-1] + 1) if outside.any() else 0

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model.codes import RecordError
-from model.settling import final_level, first_rise, period_means, settle_time, wake_time
+from model.settling import (
+    final_level, first_rise, period_means, period_peaks, recovery_cycles, settle_time, wake_time)
 
 
 def test_exponential_settles_at_known_time():
@@ -83,3 +84,28 @@ def test_final_level_ignores_a_low_last_period():
 def test_final_level_needs_enough_periods():
     with pytest.raises(RecordError):
         final_level(np.ones(20), 16)
+
+
+def test_period_peaks_of_a_known_wave():
+    period = 1.0
+    time = np.linspace(-0.5, 9.5, 10001)
+    values = np.where(time < 4.5, 2.0, 0.5) * np.sin(2 * np.pi * time)
+    peaks = period_peaks(time, values, 0.0, period, 10)
+    assert peaks[:4] == pytest.approx(2.0, rel=1e-3)
+    assert peaks[5:] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_recovery_counts_from_the_start_in_both_traces():
+    quiet = np.full(40, 0.3)
+    first = quiet.copy()
+    second = quiet.copy()
+    first[:10] = 0.6
+    second[:13] = 0.6
+    assert recovery_cycles([first, second], 5, 16) == 8
+    assert recovery_cycles([second, first], 5, 16) == 8
+    assert recovery_cycles([quiet, quiet], 5, 16) == 0
+
+
+def test_recovery_needs_a_reference():
+    with pytest.raises(RecordError):
+        recovery_cycles(np.ones(20), 10, 16)

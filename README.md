@@ -174,7 +174,11 @@ ff_hot) and `make offset-long` (an 800-code offset record at ss_cold).
 | `driver` | retiming latches and cross-coupled drivers fed by real comparators | `crossing_v` |
 | `wakeup` | whole circuit from PD release with the clock stopped before it | `t_us`, `idd_ma` |
 | `pd` | whole circuit running, then PD high and CLK stopped low | `idd_ua`, and `dv_v` |
-| `offset`, `dc` | whole circuit at zero and at −0.5, 0, +0.5 FS, 200 codes after DV, 5 mismatch seeds for offset | `vos_mv`, `err_pct`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `rin_kohm`, `c1_pf` |
+| `offset` | whole circuit at zero input, 200 codes after DV, 5 mismatch seeds | `vos_mv`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `rin_kohm`, `c1_pf` |
+| `dc` (command) | whole circuit at −0.5, 0, +0.5 FS, 200 codes after DV, then the model bench's block runs and the loop model at the same input | `err_pct`, `model_diff_pct`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `model_err_pct` |
+| `model` (command) | block runs at the corner and seed (DAC units of the extracted array, passives, summer gains and bandwidth, OTA gain and GBW in place, thresholds with the real ladder and common mode, `.noise` of the comparator input stage and of the loop filter and DAC), then the loop model | `sndr_db`, `msa_dbfs`; also every block figure |
+| `logic` (command) | self-checking testbench and reset test of the control logic in Icarus, at RTL and on the gate netlist | `failures`, `unknown_outputs` |
+| `flow` (command) | the stock OpenROAD flow for `hoamod_ctrl` on sky130_fd_sc_hd, timed at the slow and fast Liberty with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 | `tone` | whole circuit, −6 dBFS 1 kHz, 2560 coherent codes after DV, typical only | `sndr_db`; also `cpu_s_per_cycle` and the integrator peaks |
 | `dac_alone` (`signoff/dac_array.toml`) | the extracted array alone with bench biases, 30 seeds a corner | `dev_pct` |
 
