@@ -78,3 +78,11 @@ logic:
 
 flow:
 	python3 scripts/flow_bench.py
+
+# DATASHEET PLOTS
+# From the records of one sign-off run: make datasheet RUN=build/signoff/hoamod LABEL="CI run of commit ..."
+RUN ?= build/signoff/hoamod
+.PHONY: datasheet
+datasheet: doc/dac_array.png
+	@test -n "$(LABEL)" || { echo "LABEL must name the run" >&2; exit 1; }
+	python3 scripts/datasheet.py --run $(RUN) --label "$(LABEL)" --out doc
