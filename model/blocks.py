@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .codes import RecordError, read_record
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -91,30 +93,14 @@ def check_log(text, source="log"):
         raise BlockError(f"{source}: an operating point converged only through ngspice's transient fallback")
 
 
-def read_table(path, columns, ordered=True):
-    """A wrdata record as its sweep variable (time unless ORDERED is false) and one array per column;
-    it must be whole and finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path}: no record")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise BlockError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != 2 * columns or not all(map(math.isfinite, values)):
-            raise BlockError(f"{path}:{number}: expected {2 * columns} finite values")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BlockError(f"{path}: empty record")
-    table = np.array(rows)
-    time = table[:, 0]
-    if ordered and np.any(np.diff(time) < 0):
-        raise BlockError(f"{path}: time runs backwards")
-    return time, [table[:, 2 * i + 1] for i in range(columns)]
+def read_table(path, columns):
+    """A wrdata record as its sweep variable and one array per column; it must be whole and finite."""
+    names = tuple(f"column{index}" for index in range(columns))
+    try:
+        sweep, waves = read_record(path, names)
+    except RecordError as error:
+        raise BlockError(str(error)) from None
+    return sweep, [waves[name] for name in names]
 
 
 # ---- THRESHOLDS ----
