@@ -150,6 +150,12 @@ stays within 1 mV, which includes the filter's own 254 codes of memory. Run:
 Both integrators sit at their swing during the overload. The loop is back within about a dozen cycles at
 every scale, so the filter sets the recovery seen at the output.
 
+On transistors the same case at tt (`make overload`, `sweeps/overload.toml`, schematic with the extracted
+DAC array) holds code 7 through the overload with both integrators at the rails (1.78 V differential), and x1
+and x2 stay within 1.25 times their own peaks over the last 384 codes of the tone from 10 cycles after its
+end. That reference is the tone's own tail rather than a second run, so it is a little looser than the
+model's.
+
 ## SNDR against amplitude
 
 `model.loop_studies.sndr_curve` returns the curve, and `python3 scripts/loop_plot.py` draws
