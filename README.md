@@ -21,79 +21,73 @@ fixed, checked time. There is no dynamic element matching, so the DAC's unit mat
 
 ## Results
 
-The table below is the last full sign-off, the CI run on a clean clone of commit 0d5a754 (2026-12-23). Every
-figure in it comes from the schematic. Since then the DAC drivers retime with latches, the DAC array is drawn
-and simulated extracted, the summer's common mode follows the ladder centre and the bias block was reworked,
-so these figures no longer describe the circuit exactly. A full CI run of the present state was started on a
-clean clone but stopped, because a wake-up run at ff_hot showed DV early with breakpoints after rising edges
-only, and the breakpoints were put back after both edges. The figures of the present
-state that were run, bench by bench, are under "Present state" below, and the rows of the model, the logic
-flow, two planted circuit faults and one planted logic fault are open (`signoff/pending`).
+The table below is the sign-off of the CI run on a clean clone of commit 8810077 (2026-12-23), with an empty
+HOME. `signoff/hoamod.toml` ended SIGNOFF FAIL in that run, because 5 of the 30 model runs at ss_cold did not
+finish (their block run's operating point does not converge) and the `sndr` row was not yet on the open list.
+It is listed in `signoff/pending` since, with the figures of the other 25 runs (74.45 to 81.81 dB).
+`signoff/dac_array.toml` ended SIGNOFF PASS. Every planted fault was caught (the OTA1 Miller capacitor by
+`ota1_pm`, a DAC unit stack one device short in the layout by `loop_stable`, the synchroniser cleared on the
+clock by `logic_bench`, and the array's row link by LVS). The sign-off took 4896 s of wall time and 404.8
+CPU-minutes on 8 cores, and CI 81 min 50 s in all.
+
+"On the schematic" means the whole circuit or block as SPICE, with the DAC array extracted from its layout
+wherever it is simulated; the `model` rows are figures of the loop model fed by block runs of that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| Whole circuit on transistors, -6 dBFS tone, in-band SNDR of a short noise-free record | at least 68 | 73.78 | dB | tt | 73.78 | 73.78 | met on the schematic |
 | SNDR 0.5 Hz-10 kHz, -6 dBFS 1 kHz tone (model, worst corner, worst mismatch seed) | at least 68 |  | dB |  |  |  | not measured |
-| DAC unit current sigma (extracted array, every corner) | at most 0.07 | 0.035694 | % | ss_cold, sigma of 30 samples | 0.025298 | 0.035694 | met on the schematic |
-| Input-referred offset, untrimmed (schematic, every corner and seed) | at least -4, at most 4 | -1.526 | mV | ff_hot sample 2 | -1.526 | 0.804 | met on the schematic |
-| Mean code error at -0.5, 0, +0.5 FS, untrimmed (whole modulator on transistors) | at least -1, at most 1 | -0.1793 | %FS | ff_hot vin_fs=-0.5 | -0.1793 | 0.1793 | met on the schematic |
+| DAC unit current sigma (extracted array, every corner) | at most 0.07 | 0.041703 | % | ss_cold, sigma of 30 samples | 0.029452 | 0.041703 | met on the schematic |
+| Input-referred offset, untrimmed (schematic, every corner and seed) | at least -4, at most 4 | 2.276 | mV | ss_cold sample 5 | -0.974 | 2.276 | met on the schematic |
+| Mean code error at -0.5, 0, +0.5 FS, untrimmed (whole modulator on transistors) | at least -1, at most 1 | 0.1849 | %FS | ff_hot vin_fs=0.5 | -0.1845 | 0.1849 | met on the schematic |
 | Wake-up, power-down release to valid data (transistors): the later of DV rising and the DAC current settling within 0.5% | at most 20 | 14.65 | us | tt | 14.65 | 14.65 | met on the schematic |
-| Power-down supply current, clock stopped (every corner, fast 70 C included) | at most 1 | 0.069012 | uA | ff_hot | 0.024552 | 0.069012 | met on the schematic |
+| Power-down supply current, clock stopped (every corner, fast 70 C included) | at most 1 | 0.071126 | uA | ff_hot | 0.028335 | 0.071126 | met on the schematic |
 | First-OTA phase margin, loaded | at least 55 | 90.701 | deg | ff_hot | 90.701 | 115.39 | met on the schematic |
-| Supply current, running, at typical | at most 1.1 | 0.57978 | mA | tt | 0.57978 | 0.57978 | met on the schematic |
+| Supply current, running, at typical | at most 1.1 | 0.58526 | mA | tt | 0.58526 | 0.58526 | met on the schematic |
 | SNDR stretch (model, worst corner, worst mismatch seed) | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| Input-referred offset stretch | at least -2, at most 2 | -1.526 | mV | ff_hot sample 2 | -1.526 | 0.804 | met on the schematic (stretch) |
-| Whole circuit on transistors, -6 dBFS tone, in-band SNDR of a short noise-free record | at least 68 | 88.54 | dB | tt | 88.54 | 88.54 | met on the schematic |
-| Largest 1 kHz tone the modelled loop keeps stable, quantizer delay included | at least -3 |  | dBFS |  |  |  | not measured |
+| Input-referred offset stretch | at least -2, at most 2 | 2.276 | mV | ss_cold sample 5 | -0.974 | 2.276 | missed on the schematic (stretch) |
+| Largest 1 kHz tone the modelled loop keeps stable, quantizer delay included | at least -3 | -1 | dBFS | tt | -1 | -1 | met on the schematic |
 | First-OTA common-mode loop phase margin, loaded | at least 45 | 60.033 | deg | ff_hot | 60.033 | 72.26 | met on the schematic |
 | Second-OTA phase margin, loaded | at least 45 | 91.275 | deg | ff_hot | 91.275 | 107.04 | met on the schematic |
 | Second-OTA common-mode loop phase margin, loaded | at least 45 | 68.174 | deg | ff_hot | 68.174 | 75.808 | met on the schematic |
-| Summing amplifier phase margin, loaded by the quantizer | at least 45 | 61.127 | deg | tt | 61.127 | 61.962 | met on the schematic |
-| Summing amplifier common-mode loop phase margin | at least 45 | 54.086 | deg | ff_hot | 54.086 | 65.702 | met on the schematic |
-| Bias regulation loop phase margin | at least 45 | 46.104 | deg | ss_cold | 46.104 | 57.254 | met on the schematic |
-| Bias start-up with the DAC array as its load: power-down release or supply ramp to DAC current within 0.5% | at most 7.5 | 5.0974 | us | ff_hot | 4.2785 | 5.0974 | met on the schematic |
-| Model minus transistors, mean code at -0.5, 0, +0.5 FS | at least -0.5, at most 0.5 |  | %FS |  |  |  | not measured |
-| Self-checking bench around the model, RTL and gate level: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routed logic: detailed-route DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Summer output common mode 10.9 us after PD falls, inputs and outputs starting at VSS | at least 0.8, at most 1 | 0.94198 | V | ss_cold | 0.92795 | 0.94198 | met on the schematic |
-| Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.23557 | % | ff_hot | -0.23557 | -0.16839 | met on the schematic |
-| Slowest comparator decision at 0.5 mV overdrive, well inside the half period before retiming | at most 50 | 2.62 | ns | ss_cold | 1.6 | 2.62 | met on the schematic |
-| Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | -1.9849 | mV | ss_cold | -1.9849 | -1.1027 | met on the schematic |
-| Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | 2.0873 | mV | ss_cold | 1.7839 | 2.0873 | met on the schematic |
-| Crossing of D and DB, high enough that one steering switch of a pair is always on | at least 1 | 1.4052 | V | ss_cold | 1.4052 | 1.5479 | met on the schematic |
+| Summing amplifier phase margin, loaded by the quantizer | at least 45 | 60.083 | deg | tt | 60.083 | 60.852 | met on the schematic |
+| Summing amplifier common-mode loop phase margin | at least 45 | 52.048 | deg | ff_hot | 52.048 | 61.035 | met on the schematic |
+| Bias regulation loop phase margin | at least 45 | 59.31 | deg | ss_cold | 59.31 | 69.594 | met on the schematic |
+| Bias start-up with the DAC array as its load: power-down release or supply ramp to DAC current within 0.5% | at most 7.5 | 5.1617 | us | ff_hot | 3.0149 | 5.1617 | met on the schematic |
+| Model minus transistors, mean code at -0.5, 0, +0.5 FS | at least -0.5, at most 0.5 | -0.0746 | %FS | ff_hot vin_fs=-0.5 | -0.0746 | 0.0708 | met on the schematic |
+| Self-checking bench around the model, RTL and gate level: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 19.372 | ns | tt | 19.372 | 19.372 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1989 | ns | tt | 0.1989 | 0.1989 | met |
+| Routed logic: detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Summer output common mode 10.9 us after PD falls, inputs and outputs starting at VSS | at least 0.8, at most 1 | 0.90046 | V | ss_cold | 0.90001 | 0.90046 | met on the schematic |
+| Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.23472 | % | ff_hot | -0.23472 | -0.16579 | met on the schematic |
+| Slowest comparator decision at 0.5 mV overdrive, well inside the half period before retiming | at most 50 | 2.96 | ns | ss_cold | 1.6 | 2.96 | met on the schematic |
+| Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | 3.2243 | mV | ss_cold | 2.3078 | 3.2243 | met on the schematic |
+| Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | -3.0657 | mV | ss_cold | -3.0657 | -2.1719 | met on the schematic |
+| Crossing of D and DB, high enough that one steering switch of a pair is always on | at least 1 | 1.4009 | V | ss_cold | 1.4009 | 1.5483 | met on the schematic |
+| Code standard deviation over the offset record | at most 1 | 0.5385 | steps | ff_hot sample 2 | 0.4999 | 0.5385 | met on the schematic |
+| Peak differential x1 over the offset record | at most 0.6 | 0.3228 | V | ff_hot sample 2 | 0.1256 | 0.3228 | met on the schematic |
+| Peak differential x2 over the offset record | at most 0.6 | 0.2079 | V | ff_hot sample 3 | 0.0567 | 0.2079 | met on the schematic |
+| Code standard deviation over the mean-code record | at most 1 | 0.6184 | steps | ff_hot vin_fs=-0.5 | 0.4386 | 0.6184 | met on the schematic |
+| Peak differential x1 over the mean-code record | at most 0.6 | 0.3634 | V | ff_hot vin_fs=-0.5 | 0.123 | 0.3634 | met on the schematic |
+| Peak differential x2 over the mean-code record | at most 0.6 | 0.1676 | V | ff_hot vin_fs=-0.5 | 0.0419 | 0.1676 | met on the schematic |
+| Ladder current sigma over mismatch, bias block into the real ladder | at most 0.5 | 0.41926 | % | ff_hot, sigma of 30 samples | 0.40328 | 0.41926 | met on the schematic |
 
-### Present state
+### Runs outside CI
 
-Runs of `signoff sim` on the benches of `signoff/hoamod.toml` (or the configuration named), made while the work
-went on, with the DAC array extracted from its layout. The quantizer, summer and bias figures ran before the
-final DAC driver was in, and the whole-circuit figures after every change.
+| Run | Figures | Source |
+|---|---|---|
+| transistor tone at ff_hot, two seeds (`signoff sim -j 2 --corner ff_hot --out build/signoff/tone_ff_hot sweeps/tone_corners.toml tone`) | 69.90 and 72.71 dB, x1 at 0.50 to 0.52 V | schematic, extracted array |
+| `make tone-corners` at ss_cold, two seeds | 73.23 and 70.90 dB (breakpoints after rising edges only) | schematic, extracted array |
+| `make offset-long` at ss_cold, 800 codes against 200 | −0.970 and −0.714 mV against −1.024 and −0.664 mV (breakpoints after rising edges only) | schematic, extracted array |
+| `make overload` at tt: 1.2 FS for 1 ms, then −6 dBFS | code 7 throughout the overload, x1 and x2 back within 10 cycles | schematic, extracted array |
+| `make crossings` | every row met at both crossings (`doc/crossings.md`) | schematic |
+| `scripts/loop_sweep.py` | loop gain 0.7 to 1.6 times nominal, overload (`doc/loop_model.md`) | model |
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| `offset.vos_mv`, 5 seeds | ±4 | −0.898 to 2.084 | | | schematic, extracted array |
-| `offset.vos_mv`, 2 seeds (`make offset-long`) | ±4 | | −1.024, −0.664 | | schematic, extracted array |
-| `dc.err_pct` at +0.5 FS | ±1 | 0.1808 | | | schematic, extracted array |
-| `wakeup.t_us` | ≤ 20 | 14.65 | | | schematic, extracted array |
-| `wakeup.idd_ma` | ≤ 1.1 | 0.585 | | | schematic, extracted array |
-| `pd.idd_ua` | ≤ 1 | | | 0.0718 | schematic, extracted array |
-| `dac.dev_pct`, sigma of 30 seeds | ≤ 0.07 | 0.0348 | 0.0417 | 0.0295 | extracted array |
-| `dac_alone.dev_pct`, sigma of 30 seeds | ≤ 0.07 | 0.0371 | 0.0425 | 0.0333 | extracted array (`signoff/dac_array.toml`) |
-| `bias.pm_deg` | ≥ 45 | 66.0 | 59.3 | 69.6 | schematic, extracted array |
-| `bias.settle_us` | ≤ 7.5 | 4.08 | 3.01 | 5.16 | schematic, extracted array |
-| `summer.cm_pm_deg` | ≥ 45 | 57.3 | 61.0 | 52.0 | schematic |
-| `quant.gain` | | 1.0081 | 1.0093 | 1.0066 | schematic |
-| `quant.thr0_err_mv`, `thr6_err_mv` | ±10 | 2.78, −2.73 | 3.22, −3.07 | 2.31, −2.17 | schematic |
-| `ladder_current.ilad_err_pct`, sigma of 30 seeds | ≤ 0.5 | 0.40 | 0.40 | 0.42 | schematic |
-| `driver.crossing_v` | ≥ 1 | 1.484 | | 1.548 | schematic |
-| `tone.sndr_db`, 2 seeds (`make tone-corners`) | ≥ 68 | | 73.23, 70.90 | 54.46, 74.55 | schematic, extracted array |
-
-The tone at ff_hot misses 68 dB with one of its two seeds, with x1 peaking at 0.55 V against 0.18 V at
-ss_cold. At ff_hot R_in·C1 is 0.78 times nominal, so the loop runs near 1.3 times its nominal gain. The case is
-open in `signoff/pending`. The tone-corner and 800-code runs were made with breakpoints after rising clock
-edges only, which let a control flop flip at ff_hot, so the ff_hot tone must be run again before the
-coefficients are re-centred with the loop model.
+The transistor tone at tt fell from 88.54 dB (CI run of commit 0d5a754, earlier circuit) to 73.78 dB in the
+CI run of commit 8810077, while the model gives 81.5 dB at tt with its noise. The cause is not found yet and
+the case is open in `signoff/pending`.
 
 ## Ports
 
@@ -194,10 +188,10 @@ charge term added to the first code, and counts every in-band bin but the tone a
 
 ### Cost of a whole-circuit cycle
 
-A whole-circuit cycle cost 1.553 s of CPU at tt in the tone run of the CI run of commit 0d5a754, against the
-0.6 s budgeted, and that CI run took 93 min 19 s. The same 40 µs scratch deck from PD release was run after each
-change, so the changes compare with each other. The design failures record each step under "Cycle cost,
-attempts".
+A whole-circuit cycle cost 1.820 s of CPU at tt in the tone run of the CI run of commit 8810077, with the
+machine full, against the 0.6 s budgeted (1.553 s in the CI run of commit 0d5a754). The same 40 µs scratch
+deck from PD release was run after each change, so the changes compare with each other. The design failures
+record each step under "Cycle cost, attempts".
 
 | Deck | CPU s for 102 cycles | Time points | Kept |
 |---|---|---|---|
@@ -212,10 +206,16 @@ runs of `make tone-corners` cost 1.59 to 1.64 s a cycle at ss_cold and ff_hot. T
 and it is listed in `signoff/pending`. Every analog block stays transistors with the same loads, and the control
 logic stays its kit-cell netlist in every deck.
 
-The faster decks give the same answers within what a change of time steps moves. With bypass and without it,
-the mean-code error at +0.5 FS and tt is 0.1808 and 0.1754 %FS. The offset at tt over 5 seeds is −0.898 to
-2.084 mV (−1.526 to 0.804 mV over the 15 runs of the earlier CI run, on the earlier circuit). The tone at tt was
-88.54 dB in the earlier CI run and is not yet run on the present circuit.
+The faster decks give the same answers where the circuit did not change in between. With bypass and without
+it, the mean-code error at +0.5 FS and tt is 0.1808 and 0.1754 %FS. Between the CI runs of commits 0d5a754 and
+8810077 the circuit changed as well (latches, drawn array, summer common mode, bias), so those runs differ by
+both:
+
+| Figure | CI run of 0d5a754 | CI run of 8810077 |
+|---|---|---|
+| `tone.sndr_db` at tt | 88.54 dB | 73.78 dB |
+| `offset.vos_mv`, 15 runs | −1.526 to 0.804 mV | −0.974 to 2.276 mV |
+| `dc.err_pct`, 9 runs | −0.1793 to 0.1793 %FS | −0.1845 to 0.1849 %FS |
 
 ## DAC array layout
 
@@ -245,4 +245,4 @@ landed on the wrong row, is caught by LVS. `make layout-png` draws `doc/dac_arra
 | `verif/` | self-checking testbench and reset test of the control logic, with its behavioural model |
 | `flow/` | OpenROAD flow settings, constraints and timing script of the control logic |
 | `tests/` | pytest tests of `model/` and the bench scripts; inputs that we wrote are in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design failures, crossing runs, loop model notes and plots |
+| `doc/` | datasheet (`doc/datasheet.md`), design review table, design failures, crossing runs, loop model notes and plots |
