@@ -219,3 +219,18 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Cause: the DAC current was within 0.4 % of its level from 7.6 us on, but its period means ripple by about ±0.35 % with the code pattern, and the band was drawn around the last period alone, which sat 0.25 % low.
 - Fix: the final level is the mean of the last 16 periods (`model.settling.final_level`). The same record then gives the DAC current settled at 6.25 us and `t_us` 14.65 us.
 - Run: `signoff sim signoff/hoamod.toml wakeup --corner ss_cold`, and `tests/test_settling.py`.
+
+## Loop model
+
+### Model runs at ss_cold that never finish
+- Seen: in the CI run of commit 8810077, 5 of the 30 `model` runs at ss_cold (seeds 2, 3, 4, 5 and 10) timed out, so the `sndr` row had no figure. The same seeds hung in a trial run before it.
+- Cause: the operating point of the loop-filter block run (INT1, INT2, summer and quantizer, with 10^12 H inductors closing each integrator at DC) does not converge at those seeds. ngspice reports a singular matrix at the CMFB reference node of OTA2 and OTA1, and gmin stepping, source stepping and the transient operating point all fail, so each later analysis retries for minutes.
+- Tried in scratch runs of that deck: nodesets on the loop nodes at 0.9 V, rshunt of 10^12 Ω, more gmin and source steps, noopiter, KLU, and tighter pivot settings. None converged.
+- Fix: none yet. The `sndr` row is open in `signoff/pending` with the 25 figures that exist (74.45 to 81.81 dB).
+- Run: `build/signoff/hoamod/spec/model/ss_cold_sample_2` of that CI run, and `signoff sim signoff/hoamod.toml model --corner ss_cold`.
+
+### Transistor tone at tt down to 73.78 dB
+- Seen: the CI run of commit 8810077 gave 73.78 dB at tt, against 88.54 dB in the CI run of commit 0d5a754 and 81.5 dB from the model at tt with its noise. x1 peaked at 0.22 V.
+- Cause: not found yet. Between the two runs the DAC drivers, the drawn array, the summer common mode and the bias block changed.
+- Fix: none yet; open in `signoff/pending`.
+- Run: the `tone` bench at tt in that CI run; `doc/spectrum.png` draws its spectrum beside the model's.
