@@ -34,7 +34,7 @@ def main():
         figures = blocks.measure(folder / "blocks", os.environ)
         model = loop.dc_input_estimate(loop.from_blocks(figures), vin_fs * post.FULL_SCALE_PP / 2, seed,
                                        count=COUNT)
-    except (RecordError, KeyError, ValueError) as error:
+    except (RecordError, blocks.BlockError, KeyError, ValueError) as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1
     print(f"model_err_pct = {100 * (model - vin_fs * post.FULL_SCALE_PP / 2) / post.FULL_SCALE_PP:.4f}")

@@ -134,7 +134,7 @@ def overload(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tone", "offset", "dc", "wakeup", "overload"])
+    parser.add_argument("figure", choices=["tone", "offset", "wakeup", "overload"])
     parser.add_argument("--record", default="record.txt")
     parser.add_argument("--first-edge", type=float, help="first rising CLK edge of the record, s")
     parser.add_argument("--count", type=int, help="codes in the record")
@@ -142,7 +142,7 @@ def main():
     parser.add_argument("--pd-fall", type=float, help="time of PD falling, s")
     parser.add_argument("--overload-codes", type=int, help="codes of the record under overload")
     arguments = parser.parse_args()
-    actions = {"tone": tone, "offset": offset, "dc": mean_code, "wakeup": wakeup, "overload": overload}
+    actions = {"tone": tone, "offset": offset, "wakeup": wakeup, "overload": overload}
     action = actions[arguments.figure]
     try:
         action(arguments)

@@ -10,10 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from .codes import RecordError, read_record
+from .deck import KIT_CELLS, ROOT, SPICE_INIT
 
-ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FULL_SCALE = 0.8   # volts differential peak
 UNITS = 7
@@ -40,14 +39,6 @@ OTA_GBW_HZ = 1e6
 # Integrator swing: the budget of +-0.3 V a side, not a measurement. A DC sweep of the loop filter's
 # outputs did not converge at ss_cold, and where it did, the gain fell 3 dB only near 1.34 V.
 SWING_BUDGET_V = 0.6
-
-# Start-up settings of signoff's own deck runs
-SPICE_INIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|[Ee]rror on line|simulation\(s\) aborted|"
                     r"Timestep too small|doAnalyses: .*failed|no such vector|Unable to open|"

@@ -226,7 +226,7 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Seen: in the CI run of commit 8810077, 5 of the 30 `model` runs at ss_cold (seeds 2, 3, 4, 5 and 10) timed out, so the `sndr` row had no figure. The same seeds hung in a trial run before it.
 - Cause: the operating point of the loop-filter block run (INT1, INT2, summer and quantizer, with 10^12 H inductors closing each integrator at DC) does not converge at those seeds. ngspice reports a singular matrix at the CMFB reference node of OTA2 and OTA1, and gmin stepping, source stepping and the transient operating point all fail, so each later analysis retries for minutes.
 - Tried in scratch runs of that deck: nodesets on the loop nodes at 0.9 V, rshunt of 10^12 Ω, more gmin and source steps, noopiter, KLU, and tighter pivot settings. None converged.
-- Fix: none yet. The `sndr` row is open in `signoff/pending` with the 25 figures that exist (74.45 to 81.81 dB).
+- Fix: none yet. The `sndr` row is open in `signoff/pending` with the 25 figures that exist (74.45 to 81.81 dB). The same deck's DC sweep of the integrator outputs, first used to measure the swing, also failed to converge at ss_cold, so the model clips at the 0.6 V budget instead (`model_swing` in `signoff/pending`).
 - Run: `build/signoff/hoamod/spec/model/ss_cold_sample_2` of that CI run, and `signoff sim signoff/hoamod.toml model --corner ss_cold`.
 
 ### Transistor tone at tt down to 73.78 dB
