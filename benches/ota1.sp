@@ -35,15 +35,15 @@ cdacn vgn 0 1p $ dac_array output capacitance
 * INT2 AND SUMMER INPUTS
 xr2p x1p vl 0 sky130_fd_pr__res_high_po w=1.41 l=867.23 $ R2 of INT2
 xr2n x1n vl 0 sky130_fd_pr__res_high_po w=1.41 l=867.23 $ R2 of INT2
-xrc1p x1p vl 0 sky130_fd_pr__res_high_po w=1.41 l=867.23 $ R_c1 of the summer
-xrc1n x1n vl 0 sky130_fd_pr__res_high_po w=1.41 l=867.23 $ R_c1 of the summer
+xrc1p x1p vl 0 sky130_fd_pr__res_high_po w=1.41 l=693.54 $ R_c1 of the summer, 8 segments in one
+xrc1n x1n vl 0 sky130_fd_pr__res_high_po w=1.41 l=693.54 $ R_c1 of the summer, 8 segments in one
 
 * DIFFERENTIAL BREAK AT C1
 * Tian's voltage injection in series with C1 is applied as its Norton equivalent, a current
 * of vinj times the admittance of a replica of C1, because C1 sits inside the int1 level.
 vcrep crp 0 dc 0 ac 1
-xcrep0 crp crm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ replica of C1
-xcrep1 crp crm sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ replica of C1
+xcrep0 crp crm sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ replica of C1
+xcrep1 crp crm sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ replica of C1
 vcamp crm 0 dc 0
 fbreakp x1n vgp vcamp {vinj}
 fbreakn x1p vgn vcamp {-vinj}

@@ -29,8 +29,8 @@ rsrcn srcn x1n 100
 xint vdda 0 x1p x1n x2p x2n vcm ib pd rst int2
 
 * SUMMER INPUT
-xrc2p x2p vl 0 sky130_fd_pr__res_high_po w=1.41 l=1214.6 $ R_c2 of the summer
-xrc2n x2n vl 0 sky130_fd_pr__res_high_po w=1.41 l=1214.6 $ R_c2 of the summer
+xrc2p x2p vl 0 sky130_fd_pr__res_high_po w=1.41 l=867.23 $ R_c2 of the summer, 10 segments in one
+xrc2n x2n vl 0 sky130_fd_pr__res_high_po w=1.41 l=867.23 $ R_c2 of the summer, 10 segments in one
 
 * DIFFERENTIAL BREAK AT C2
 * Tian's voltage injection in series with C2 is applied as its Norton equivalent, a current

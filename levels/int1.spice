@@ -2,7 +2,7 @@
 
 * Loop polarity: C1 runs from VGP to X1N, so X1P - X1N = +(1/(R_in C1)) times the integral of
 * (INP - INN) and of the DAC current difference. The summer gives YP - YN = +0.5 (INP - INN)
-* + 0.5 (X1P - X1N) + 0.357 (X2P - X2N). A comparator above its threshold sets D_i = 1, which
+* + 0.625 (X1P - X1N) + 0.5 (X2P - X2N). A comparator above its threshold sets D_i = 1, which
 * sinks a unit from VGP, raises X1N and lowers X1P - X1N, so the loop is negative feedback.
 
 * INPUT RESISTORS
@@ -38,6 +38,6 @@ xsegment7 r7 B VSS sky130_fd_pr__res_high_po w=1.41 l=25.93 $ unit segment of R_
 .ends int1_resistor
 
 .subckt int1_capacitor TOP BOTTOM
-xplate0 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ two 5 pF plates make C1 = 10 pF
-xplate1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ two 5 pF plates make C1 = 10 pF
+xplate0 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ two 6.5 pF plates make C1 = 13 pF, the top of its range, so x1 stays further inside the swing at 1.6 times the loop gain
+xplate1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=57 l=57 $ matched to xplate0
 .ends int1_capacitor

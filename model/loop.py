@@ -56,12 +56,12 @@ def nominal_figures():
     rin = 8 * 6.25e3
     return {
         "rin_ohm": rin,
-        "c1_f": 10e-12,
+        "c1_f": 13e-12,
         "r2_ohm": 10 * 20e3,
         "c2_f": 5e-12,
         "summer_gain_u": 100e3 / 200e3,   # R_f / R_u
-        "summer_gain_x1": 100e3 / 200e3,   # R_f / R_c1
-        "summer_gain_x2": 100e3 / 280e3,   # R_f / R_c2
+        "summer_gain_x1": 100e3 / 160e3,   # R_f / R_c1
+        "summer_gain_x2": 100e3 / 200e3,   # R_f / R_c2
         "summer_bw_hz": 1e9,
         "ota1_a0": 1e6,
         "ota1_gbw_hz": 1e9,
@@ -81,14 +81,14 @@ def nominal_figures():
 def budget_figures():
     """Nominal components with every block at the edge of its budget in the architecture's block table
     and budgets: OTA1 60 dB and 15 MHz, OTA2 50 dB and 10 MHz, a summer of 20 MHz GBW at a feedback
-    factor of 0.42, 40 uV of input noise, 1 mV of comparator noise and a swing of 0.3 V a side."""
+    factor of 0.38, 40 uV of input noise, 1 mV of comparator noise and a swing of 0.3 V a side."""
     figures = nominal_figures()
     figures.update({
         "ota1_a0": 10 ** (60 / 20),
         "ota1_gbw_hz": 15e6,
         "ota2_a0": 10 ** (50 / 20),
         "ota2_gbw_hz": 10e6,
-        "summer_bw_hz": 20e6 * 0.424,
+        "summer_bw_hz": 20e6 * 8 / 21,   # feedback factor: R_u, R_c1 and R_c2 in parallel (61.5 kOhm) against R_f
         "comparator_noise_v": 1e-3,
         "input_noise_v": 40e-6,
     })

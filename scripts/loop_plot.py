@@ -33,7 +33,7 @@ def main():
     axes.axhline(68, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("1 kHz tone (dBFS)")
     axes.set_ylabel("SNDR, 0.5 Hz to 10 kHz (dB)")
-    axes.set_title("HOAMOD loop model, nominal coefficients, blocks at budget", fontsize=10)
+    axes.set_title("HOAMOD loop model, present coefficients (C1 13 pF), blocks at budget", fontsize=10)
     axes.text(0.02, 0.95, f"from the model (seed {arguments.seed}), not from transistors",
               transform=axes.transAxes, fontsize=8, va="top")
     axes.grid(True, linewidth=0.3)

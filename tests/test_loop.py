@@ -57,7 +57,7 @@ def test_codes_follow_the_impulse_invariant_ntf():
     run = simulate(from_blocks(figures), np.full(3000, 0.1234), seed=0)
     error = run.dac_volts - 2 * run.y_decided
     a1, a2 = coefficients(figures)
-    assert a1 == pytest.approx(0.78125) and a2 == pytest.approx(0.2180, abs=1e-4)
+    assert a1 == pytest.approx(0.75120, abs=1e-5) and a2 == pytest.approx(0.23475, abs=1e-5)
 
     numerator, denominator = ntf_denominator(a1, a2)
     residual = run.dac_volts - 0.1234 - lfilter(numerator, denominator, error)
@@ -73,7 +73,8 @@ def test_codes_follow_the_impulse_invariant_ntf():
 def test_ntf_poles_of_the_chosen_coefficients():
     _, denominator = ntf_denominator(*coefficients(nominal_figures()))
     radii = sorted(np.abs(np.roots(denominator)))
-    assert radii == pytest.approx([0.6525, 0.7463, 0.7463], abs=1e-3)
+    # C1 of 13 pF with R_c1 and R_c2 of 8 and 10 segments (the set of 10 pF, 10 and 14 gave 0.6525 and 0.7463)
+    assert radii == pytest.approx([0.5966, 0.7618, 0.7618], abs=1e-3)
 
 
 def test_integrator_poles_of_a_finite_ota():
