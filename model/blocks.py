@@ -36,9 +36,11 @@ FIRST_EDGE = CLOCK_START + WARM_UP_CYCLES / CLOCK_HZ
 OTA_A0_HZ = 1e3
 OTA_GBW_HZ = 1e6
 
-# Integrator swing: the budget of +-0.3 V a side, not a measurement. A DC sweep of the loop filter's
-# outputs did not converge at ss_cold, and where it did, the gain fell 3 dB only near 1.34 V.
-SWING_BUDGET_V = 0.6
+# Integrator swing: the differential output at which an OTA's gain in place has fallen to this
+# fraction of its gain at zero, read on the held levels of the loop-filter run
+SWING_GAIN_FRACTION = 0.5
+# ngspice's notes on stderr can land on the same line right after the last number
+SWING_LINE = re.compile(r"^swing_(held|gain)\s+(\S+)\s+(\S+)\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.MULTILINE)
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|[Ee]rror on line|simulation\(s\) aborted|"
                     r"Timestep too small|doAnalyses: .*failed|no such vector|Unable to open|"
@@ -277,6 +279,49 @@ def _ota_figures(path):
     return figures
 
 
+def swing_points(text, source="loop filter run"):
+    """Held levels of the swing runs: {level: (x1, x2, gain1, gain2)}, each level whole and finite."""
+    rows = {}
+    for kind, level, first, second in SWING_LINE.findall(text):
+        try:
+            numbers = (float(level), float(first), float(second))
+        except ValueError:
+            raise BlockError(f"{source}: swing line with {level!r} {first!r} {second!r} is not numbers") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise BlockError(f"{source}: swing line at level {level} is not finite")
+        rows.setdefault(numbers[0], {})[kind] = numbers[1:]
+    points = {}
+    for level, kinds in rows.items():
+        if set(kinds) != {"held", "gain"}:
+            raise BlockError(f"{source}: level {level} V has no held outputs or no gains")
+        points[level] = (*kinds["held"], *kinds["gain"])
+    if not any(level > 0 for level in points) or not any(level < 0 for level in points):
+        raise BlockError(f"{source}: no swing levels on both sides")
+    return points
+
+
+def swing(points, gain_at_zero, column, fraction=SWING_GAIN_FRACTION):
+    """Smallest differential output, over both signs, at which the gain in column (0 for INT1, 1 for
+    INT2) falls to fraction of its gain at zero, interpolated between held levels."""
+    if gain_at_zero <= 0:
+        raise BlockError(f"gain at zero {gain_at_zero} is not positive")
+    limit = fraction * gain_at_zero
+    sides = []
+    for sign in (1, -1):
+        previous = (0.0, gain_at_zero)
+        for level in sorted((level for level in points if level * sign > 0), key=abs):
+            held, gain = abs(points[level][column]), points[level][2 + column]
+            if gain < limit:
+                (x0, g0), (x1, g1) = previous, (held, gain)
+                sides.append(x0 + (x1 - x0) * (g0 - limit) / (g0 - g1))
+                break
+            previous = (held, gain)
+        else:
+            raise BlockError(f"the gain held above {fraction} of its value up to the last level on the "
+                             f"{'positive' if sign > 0 else 'negative'} side")
+    return min(sides)
+
+
 def comparator_noise(held_ref_v, stage_density, integration_s):
     """Estimate of the comparator's input-referred rms noise: the sampled noise of its four held gates
     and the white noise of its pairs over the integration time after the edge (bandwidth 1/(2 t))."""
@@ -328,8 +373,11 @@ def run_blocks(folder, environment=os.environ):
     fine, integration_s = _threshold_pass(run, coarse, FINE_HALF_WIDTH, FINE_CYCLES, cm_offset, vdd)
 
     # INT1, INT2 AND THE DAC IN PLACE
-    loop = read_values(run.simulate("loop_filter", "HOAMOD model block run: loop filter in place"),
-                       LOOP_FILTER_VALUES, "loop filter run")
+    loop_text = run.simulate("loop_filter", "HOAMOD model block run: loop filter in place")
+    loop = read_values(loop_text, LOOP_FILTER_VALUES, "loop filter run")
+    held = swing_points(loop_text)
+    ota = _ota_figures(run.folder / "ota_gain.txt")
+    swings = {"x1": swing(held, ota["ota1_a0"], 0), "x2": swing(held, ota["ota2_a0"], 1)}
     units = [values[f"unit{i}_a"] for i in range(UNITS)]
 
     figures = {
@@ -341,13 +389,13 @@ def run_blocks(folder, environment=os.environ):
         "summer_gain_x1": values["gain_x1"],
         "summer_gain_x2": values["gain_x2"],
         "summer_bw_hz": values["summer_bw_hz"],
-        **_ota_figures(run.folder / "ota_gain.txt"),
+        **ota,
         "dac_unit_a": units,
         "thresholds_v": fine,
         "comparator_noise_v": comparator_noise(values["held_ref_v"], values["stage_density"], integration_s),
         "input_noise_v": loop["input_noise_v"],
         "input_offset_v": input_offset(loop["net_code3_a"], loop["net_code4_a"], units),
-        "swing_v": SWING_BUDGET_V,
+        "swing_v": min(swings.values()),
         "vref_v": vref,
         "clock_hz": CLOCK_HZ,
     }
@@ -356,6 +404,8 @@ def run_blocks(folder, environment=os.environ):
         "summer_cm_error_v": cm_offset,
         "summer_offset_v": values["yd_v"],
         "ota1_offset_v": loop["ota1_vos_v"],
+        "swing_x1_v": swings["x1"],
+        "swing_x2_v": swings["x2"],
         "comparator_integration_s": integration_s,
         "cpu_s": dict(run.seconds),
     }

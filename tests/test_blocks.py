@@ -6,7 +6,7 @@ import pytest
 
 from model.blocks import (CLOCK_HZ, CLOCK_START, FIRST_EDGE, STEP, BlockError, check_log, comparator_noise, crossing, decisions,
                           edge_times, gain_at, input_offset, input_stage, ramp_points, read_table, read_values,
-)
+                          swing, swing_points)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / CLOCK_HZ
@@ -166,3 +166,50 @@ def test_input_stage_missing_device_fails():
     text = (CASES / "model_comparator.spice").read_text().replace("XM3 dr hold_refp tail", "XM3 dr hold_refp node")
     with pytest.raises(BlockError, match="4 input-stage devices"):
         input_stage(text)
+
+
+# ---- SWING ----
+
+def _swing_log(rows):
+    lines = []
+    for level, x1, x2, gain1, gain2 in rows:
+        lines.append(f"swing_held {level} {x1} {x2}")
+        lines.append(f"swing_gain {level} {gain1} {gain2}")
+    return "\n".join(lines) + "\n"
+
+
+SWING_ROWS = [
+    (1.2, 1.2, 1.2, 2400.0, 1600.0),
+    (1.4, 1.39, 1.38, 800.0, 300.0),
+    (-1.2, -1.2, -1.2, 2500.0, 1700.0),
+    (-1.4, -1.4, -1.39, 1000.0, 400.0),
+]
+
+
+def test_swing_interpolates_to_half_gain_on_the_worse_side():
+    points = swing_points(_swing_log(SWING_ROWS))
+    # INT1 with 3000 at zero: half is 1500, between 1.2 V (2400) and 1.39 V (800) on the positive side
+    assert swing(points, 3000.0, 0) == pytest.approx(1.2 + 0.19 * 900 / 1600)
+    # INT2 with 2000 at zero: 1000, between 1.2 V (1600) and 1.38 V (300) on the positive side
+    assert swing(points, 2000.0, 1) == pytest.approx(1.2 + 0.18 * 600 / 1300)
+
+
+def test_swing_not_reached_fails():
+    points = swing_points(_swing_log(SWING_ROWS))
+    with pytest.raises(BlockError, match="last level"):
+        swing(points, 1500.0, 0)
+
+
+def test_swing_line_with_a_note_run_on():
+    text = _swing_log(SWING_ROWS).replace("-1.39 1000.0", "-1.39 1000.0").replace(
+        "swing_held -1.4 -1.4 -1.39", "swing_held -1.4 -1.4 -1.39Note: Starting dynamic gmin stepping")
+    assert swing_points(text)[-1.4][:2] == (-1.4, -1.39)
+
+
+def test_swing_with_one_side_or_garbled_line_fails():
+    with pytest.raises(BlockError, match="both sides"):
+        swing_points(_swing_log(SWING_ROWS[:2]))
+    with pytest.raises(BlockError, match="not numbers"):
+        swing_points(_swing_log(SWING_ROWS) + "swing_gain 1.6 x3 3\n")
+    with pytest.raises(BlockError, match="no held outputs"):
+        swing_points(_swing_log(SWING_ROWS) + "swing_gain 1.6 10 3\n")

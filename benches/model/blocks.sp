@@ -1,6 +1,7 @@
 * Model block run: DAC units, passives, summer, ladder taps and comparator noise, all fed by the bias block
 
 .include $ROOT/levels/int1.spice
+.include $ROOT/levels/int2.spice
 .include $ROOT/levels/summer.spice
 .include $ROOT/levels/quant.spice
 
@@ -12,10 +13,12 @@ rreference vref_source vref 1k
 vpd pd_source 0 0
 rpd pd_source pd 100
 
+* ONE DIE
+* The bias block, the DAC array, INT1, INT2, the summer and the quantizer ahead of every other device, as
+* in the other model decks (see loop_filter.sp).
+
 * BIAS BLOCK
 xbias vdd 0 vref pd vg vcasn vbp vcasp ib1 ib2 ibs ilad bias
-xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota1 bias input
-xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota2 bias input
 
 * DAC ARRAY, VIRTUAL GROUNDS HELD
 * Every unit starts steered to ION. The control block moves one unit at a time to IOP.
@@ -36,6 +39,13 @@ vdb6 db6 0 {vdd}
 xdac vdd 0 iop ion d0 db0 d1 db1 d2 db2 d3 db3 d4 db4 d5 db5 d6 db6 vg vcasn vbp vcasp dac_array
 vhold_p iop 0 {vref}
 vhold_n ion 0 {vref}
+
+* INTEGRATORS, POWERED DOWN
+* They only hold their places on the die: PD high, in reset, inputs at VREF.
+vint_pd int_pd 0 {vdd}
+vint_input int_input 0 {vref}
+xint1 vdd 0 int_input int_input int_x1p int_x1n vref ib1 int_pd int_pd int_vgp int_vgn int1
+xint2 vdd 0 int_x1p int_x1n int_x2p int_x2n vref ib2 int_pd int_pd int2
 
 * SUMMER AT ZERO INPUT
 * Sources stand for the input pins and the integrator outputs, each through 100 Ohm.
@@ -58,6 +68,11 @@ xsummer vdd 0 inp inn x1p x1n x2p x2n yp yn t3 ibs pd summer
 * Comparator 3 also gives the sampled noise of its held gates.
 vquant_clock quant_clock 0 0
 xquant vdd 0 quant_clock yp yn ilad t3 q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 quant
+
+* BIAS LOADS
+* The OTAs' bias inputs, which are off here.
+xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota1 bias input
+xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota2 bias input
 
 * COMPARATOR INPUT STAGE IN ITS INTEGRATION PHASE
 * A copy of the comparator's pairs and tail, taken from the netlist, with the tail on and the drains

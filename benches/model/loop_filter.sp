@@ -13,21 +13,13 @@ vpd pd_source 0 0
 rpd pd_source pd 100
 vrst rst 0 0
 
+* ONE DIE
+* ngspice draws each device's mismatch in the order of the netlist, so every model deck lists the bias
+* block, the DAC array, INT1, INT2, the summer and the quantizer first, in that order, and the block runs
+* of one seed see one die.
+
 * BIAS BLOCK
 xbias vdd 0 vref pd vg vcasn vbp vcasp ib1 ib2 ibs ilad bias
-
-* INPUT SOURCE
-vinp srcp 0 dc {vref} ac 1
-vinn srcn 0 {vref}
-rsrcp srcp inp 100
-rsrcn srcn inn 100
-
-* LOOP FILTER
-xint1 vdd 0 inp inn x1p x1n vref ib1 pd rst vgp vgn int1
-xint2 vdd 0 x1p x1n x2p x2n vref ib2 pd rst int2
-xsummer vdd 0 inp inn x1p x1n x2p x2n yp yn t3 ibs pd summer
-vquant_clock quant_clock 0 0
-xquant vdd 0 quant_clock yp yn ilad t3 q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 quant
 
 * DAC ARRAY AT CODE 3
 * D_i high sinks unit i from VGP. The control block moves unit 3 as well for code 4.
@@ -47,23 +39,54 @@ vd6 d6 0 0
 vdb6 db6 0 {vdd}
 xdac vdd 0 vgp vgn d0 db0 d1 db1 d2 db2 d3 db3 d4 db4 d5 db5 d6 db6 vg vcasn vbp vcasp dac_array
 
-* DC PATHS ACROSS C1 AND C2
-* Inductors close each integrator at DC only, so the operating point holds the outputs near the common
-* mode under mismatch while every ac and noise run above 0.5 Hz sees the open capacitors.
-ldc1p x1n vgp 1e12
-ldc1n x1p vgn 1e12
-ldc2p x2n xint2.vgp 1e12
-ldc2n x2p xint2.vgn 1e12
+
+* INPUT SOURCE
+vinp srcp 0 dc {vref} ac 1
+vinn srcn 0 {vref}
+rsrcp srcp inp 100
+rsrcn srcn inn 100
+
+* LOOP FILTER
+xint1 vdd 0 inp inn x1p x1n vref ib1 pd rst vgp vgn int1
+xint2 vdd 0 x1p x1n x2p x2n vref ib2 pd rst int2
+xsummer vdd 0 inp inn x1p x1n x2p x2n yp yn t3 ibs pd summer
+vquant_clock quant_clock 0 0
+xquant vdd 0 quant_clock yp yn ilad t3 q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 q6 qb6 quant
+
+* DC SERVOS ACROSS C1 AND C2
+* Each servo senses the integrator's differential output and steers a floating current between its two
+* virtual grounds, so the operating point holds the outputs near zero under mismatch and closes the
+* differential mode only: the common mode of the virtual grounds is set by the input resistors and the
+* DAC's sources, as in the running loop. (Inductors straight across C1 and C2 forced the inputs to the
+* output common mode and left no operating point at some ss_cold seeds.) The 1e12 H inductor and 1 ohm
+* leave the servo a corner near 1e-13 Hz, so every ac and noise run above 0.5 Hz sees the open
+* capacitors, and the 1 ohm is noiseless. Each servo has 10 mS around zero, so the 1 uA it steers at
+* code 3 leaves 0.1 mV across the integrator's outputs (x1_op_v below), and it steers at most 20 uA:
+* an unbounded servo, asked to hold a level past the swing, pushed the outputs outside the rails.
+eservo1 servo1_sense 0 x1p x1_target 1
+lservo1 servo1_sense servo1 1e12
+rservo1 servo1 0 1 noisy=0
+bservo1 vgp vgn i = 20u * tanh(500 * v(servo1))
+eservo2 servo2_sense 0 x2p x2_target 1
+lservo2 servo2_sense servo2 1e12
+rservo2 servo2 0 1 noisy=0
+bservo2 xint2.vgp xint2.vgn i = 20u * tanh(500 * v(servo2))
+* Level at which both servos hold their integrator's differential output: zero but in the swing runs.
+vtarget target_level 0 0
+etarget1 x1_target x1n target_level 0 1
+etarget2 x2_target x2n target_level 0 1
 
 .control
 set num_threads=1
 
 * STATIC OFFSET, CODES 3 AND 4
-* The net current that the inductors carry out of the virtual grounds is what the loop must cancel.
+* The net current that the servo steers between the virtual grounds is what the loop must cancel: it
+* takes the servo current out of VGP and gives it to VGN, so the net current into VGN less that into
+* VGP is twice the servo current.
 op
 let level = v(vdd)
 set vdd_level = "$&level"
-let net_code3_a = i(ldc1n) - i(ldc1p)
+let net_code3_a = 2 * 20u * tanh(500 * v(servo1))
 let ota1_vos_v = v(vgp) - v(vgn)
 let x1_op_v = v(x1p) - v(x1n)
 let x2_op_v = v(x2p) - v(x2n)
@@ -71,7 +94,7 @@ print net_code3_a ota1_vos_v x1_op_v x2_op_v
 alter vd3 dc = $vdd_level
 alter vdb3 dc = 0
 op
-let net_code4_a = i(ldc1n) - i(ldc1p)
+let net_code4_a = 2 * 20u * tanh(500 * v(servo1))
 print net_code4_a
 alter vd3 dc = 0
 alter vdb3 dc = $vdd_level
@@ -87,5 +110,21 @@ wrdata ota_gain.txt ota1_gain ota2_gain
 noise v(x1p, x1n) vinp dec 20 0.5 10k
 let input_noise_v = inoise_total
 print input_noise_v
+
+* SWING: OTA GAINS IN PLACE WITH BOTH INTEGRATORS HELD AWAY FROM ZERO
+* The servos hold x1 and x2 at each level in turn; the model clips an integrator where its OTA's gain
+* in place has fallen to half of its gain at zero. The gain still holds 90 % at 1.0 V and has halved by
+* 1.6 V at every corner (1.28 to 1.51 V), so the grid brackets that point with a level to spare.
+foreach level 1.0 1.2 1.4 1.6 1.8 -1.0 -1.2 -1.4 -1.6 -1.8
+  alter vtarget dc = $level
+  op
+  let held_x1 = v(x1p) - v(x1n)
+  let held_x2 = v(x2p) - v(x2n)
+  echo swing_held $level $&held_x1 $&held_x2
+  ac lin 1 1k 1k
+  let held_gain1 = abs((v(x1p) - v(x1n))/(v(vgp) - v(vgn)))
+  let held_gain2 = abs((v(x2p) - v(x2n))/(v(xint2.vgp) - v(xint2.vgn)))
+  echo swing_gain $level $&held_gain1 $&held_gain2
+end
 
 .endc

@@ -1,5 +1,9 @@
 * Model block run: quantizer thresholds in place, seven comparators on the ladder fed by the bias block
 
+.include $ROOT/levels/int1.spice
+.include $ROOT/levels/int2.spice
+.include $ROOT/levels/summer.spice
+
 * Decisions near a threshold need node voltages well under a millivolt, which the default reltol of 1e-3 does not give.
 .option reltol=1e-4
 .options klu bypass=1
@@ -12,15 +16,25 @@ rreference vref_source vref 1k
 vpd pd_source 0 0
 rpd pd_source pd 100
 
+* ONE DIE
+* The bias block, the DAC array, INT1, INT2, the summer, then the ladder and the comparators in the
+* quantizer's order, ahead of every other device, as in the other model decks (see loop_filter.sp).
+
 * BIAS BLOCK
 * The DAC array at a fixed code with held virtual grounds is the gate-line load of the bias amplifier.
 xbias vdd 0 vref pd vg vcasn vbp vcasp ib1 ib2 ibs ilad bias
-xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota1 bias input
-xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota2 bias input
-xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota_sum bias input
 xdac vdd 0 iop ion vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vg vcasn vbp vcasp dac_array
 vhold_p iop 0 {vref}
 vhold_n ion 0 {vref}
+
+* LOOP FILTER, POWERED DOWN
+* INT1, INT2 and the summer only hold their places on the die: PD high and both integrators in reset,
+* every input at VREF. The summer's CMFB reference is the centre tap, as in the circuit.
+vfilter_pd filter_pd 0 {vdd}
+vfilter_input filter_input 0 {vref}
+xint1 vdd 0 filter_input filter_input off_x1p off_x1n vref ib1 filter_pd filter_pd off_vgp off_vgn int1
+xint2 vdd 0 off_x1p off_x1n off_x2p off_x2n vref ib2 filter_pd filter_pd int2
+xsummer vdd 0 filter_input filter_input off_x1p off_x1n off_x2p off_x2n off_yp off_yn t3 ibs filter_pd summer
 
 * LADDER
 xladder 0 ilad t0 t1 t2 t3 t4 t5 t6 ladder
@@ -32,8 +46,6 @@ cwire_t3 t3 0 20f $ centre tap route to the summer CMFB
 vcm_ramp cm_ramp 0 {vref}
 .include ramps.spice
 vclock clock_in 0 pulse({vdd} 0 {tfirst} 1n 1n {tclk/2 - 1n} {tclk})
-xclock_buffer clock_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
-cwire_clk clk 0 60f $ clock spine along seven comparators
 xcomparator0 vdd 0 clk ramp_p0 ramp_n0 t0 t6 q0 qb0 comparator
 xcomparator1 vdd 0 clk ramp_p1 ramp_n1 t1 t5 q1 qb1 comparator
 xcomparator2 vdd 0 clk ramp_p2 ramp_n2 t2 t4 q2 qb2 comparator
@@ -43,6 +55,14 @@ xcomparator5 vdd 0 clk ramp_p5 ramp_n5 t5 t1 q5 qb5 comparator
 xcomparator6 vdd 0 clk ramp_p6 ramp_n6 t6 t0 q6 qb6 comparator
 cwire_ramp_p ramp_p3 0 40f $ summer output route, one comparator's share
 cwire_ramp_n ramp_n3 0 40f $ summer output route, one comparator's share
+xclock_buffer clock_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_2
+cwire_clk clk 0 60f $ clock spine along seven comparators
+
+* BIAS LOADS
+* The OTAs' bias inputs, which are off here.
+xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota1 bias input
+xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota2 bias input
+xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ ota_sum bias input
 
 * OUTPUT LOADS
 xload_q0 q0 0 0 vdd_bench vdd_bench load_q0 sky130_fd_sc_hd__inv_1
