@@ -21,9 +21,17 @@ $(CTRL)/hoamod_ctrl.spice: $(CTRL)/hoamod_ctrl.json scripts/netlist_spice.py
 # RUNS OUTSIDE CI
 # The tone at the two extreme corners and an 800-code offset record at ss_cold, two mismatch seeds each,
 # the fewest that signoff draws. A 2560-code record costs about 40 minutes, so CI runs the tone at typical only.
-.PHONY: tone-corners offset-long overload
+.PHONY: tone-corners tone-exact dac-charge offset-long overload
 tone-corners: all
 	signoff sim -j 4 --out build/signoff/tone_corners sweeps/tone_corners.toml tone
+
+# The tt tone with device bypass off, about 100 minutes of CPU time (see the design failures).
+tone-exact: all
+	signoff sim --out build/signoff/tone_exact sweeps/tone_corners.toml tone_exact
+
+# The DAC's charge each period at tt, with the harness's device bypass and without it, about 11 minutes.
+dac-charge: all
+	signoff sim --out build/signoff/dac_charge sweeps/tone_corners.toml dac_charge
 
 offset-long: all
 	signoff sim -j 4 --out build/signoff/offset_long sweeps/offset_long.toml offset offset_long
@@ -81,8 +89,10 @@ flow:
 
 # DATASHEET PLOTS
 # From the records of one sign-off run: make datasheet RUN=build/signoff/hoamod LABEL="CI run of commit ..."
+# With EXACT=build/signoff/tone_exact EXACT_LABEL="..." the spectra carry the tone of `make tone-exact` too.
 RUN ?= build/signoff/hoamod
 .PHONY: datasheet
 datasheet: doc/dac_array.png
 	@test -n "$(LABEL)" || { echo "LABEL must name the run" >&2; exit 1; }
-	python3 scripts/datasheet.py --run $(RUN) --label "$(LABEL)" --out doc
+	python3 scripts/datasheet.py --run $(RUN) --label "$(LABEL)" --out doc \
+		$(if $(EXACT),--exact $(EXACT) --exact-label "$(EXACT_LABEL)")
