@@ -84,7 +84,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
    * - V1
      - A whole-circuit cycle cost 1.55 s of CPU at tt in the CI run of the first landing, against 0.6 s planned, and CI took 93 of its 120 minutes with the tone run starting 24 minutes in.
      - major
-     - tone row first in the lock; one latch a bit in the DAC drivers, device bypass, and breakpoints after rising clock edges only. The control logic under d_cosim was measured and dropped, because its bridges doubled the time points. Every step and its figure is in the design failures under "Cycle cost, attempts"
+     - tone row first in the lock; one latch a bit in the DAC drivers, and device bypass. Breakpoints after rising clock edges only were tried and dropped, because a kit flip-flop then flipped at ff_hot; the control logic under d_cosim was measured and dropped, because its bridges doubled the time points. Every step and its figure is in the design failures under "Cycle cost, attempts". The budget is still missed: 1.550 s a cycle and CI 69 min 49 s in the CI run of commit 49d6ef1, both on the open list
      - ``cpu_s_per_cycle`` of the ``tone`` bench; the CI wall and CPU time that ``.ci/run`` prints; both in the README
    * - V2
      - The input estimate converted INT1's charge change with the nominal R_in·C1/T at every corner, which errs by the corner's RC spread.
@@ -107,12 +107,22 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - the deviation is scaled by √(7/6), with a comment in the deck
      - ``dac_sigma`` row on the extracted array
    * - M1
-     - The loop model with every block at its budget clips x1 from 1.4 times the nominal loop gain and is unstable at 1.6 times, where the plan expected stability from 0.6 to 1.6 times.
+     - The loop model with every block at its budget clips x1 from 1.4 times the nominal loop gain at the 0.6 V swing budget and is unstable at 1.6 times, where the plan expected stability from 0.6 to 1.6 times.
      - minor
-     - none in the levels: the corners span 0.78 to 1.28 times, where the model keeps 77 dB and x1 stays at 0.55 V or less. A re-centred set (C1 of 15 pF) holds 1.4 times but needs C1 outside the architecture's range and loses 2.5 dB at 0.8 times. Listed in ``signoff/pending``
-     - ``scripts/loop_sweep.py`` (``doc/loop_model.md``); ``loop_stable`` at every corner; transistor tone at ff_hot
+     - the swing is now measured in place (half-gain point, 1.28 to 1.50 V over the corners), and with the smallest of it the first set kept 77 dB and −1 dBFS from 0.8 to 1.5 times only: at 1.6 times x1 reaches the swing and at 0.7 times the SNDR stops rising above −7 dBFS, both outside the corners' 0.78 to 1.28 times. A re-centred set (C1 of 15 pF) needs C1 outside the architecture's range and loses 2.5 dB at 0.8 times. A search of both coefficients found sets at C1 of 13 pF that hold five of the six end cases (scales 0.7 and 1.6, three seeds), against one for the first set, and none that holds all six; the levels now take one of them (C1 13 pF, R_c1 8 and R_c2 10 segments), which misses at 1.6 times at one seed (−6 dBFS). Listed in ``signoff/pending``
+     - ``scripts/loop_sweep.py`` sweep with and without ``--swing 1.29``, search and segments (loop model notes); ``loop_stable`` at every corner; transistor tone at ff_hot
    * - M2
      - The comparator noise estimate of the model bench is 1.2 to 1.6 mV rms, above the 1 mV budget of the architecture.
      - minor
      - none: comparator noise enters where the quantisation error does and is shaped with it, and the model carries the measured figure into ``sndr``
      - ``model`` bench (``comparator_noise_uv``) and the ``sndr`` row
+   * - M3
+     - With mismatch, the model's largest stable tone reads −9 dBFS at some seeds, most of them at ss_cold, against −1 dBFS without.
+     - minor
+     - none: the scan stops on its rise condition, because the DAC units' mismatch (no DEM) sets a second harmonic near −78 dBc that grows with the tone, so the SNDR stays near 73 dB from −12 to −7 dBFS; with equal units it rises. The ``sndr`` row carries the harmonic, and the datasheet states it
+     - the loop model on the block figures of ss_cold seed 3 from the ``model`` bench, with and without equal units (design failures, "MSA of −9 dBFS at some seeds with mismatch")
+   * - M4
+     - The transistor tone at tt fell from 88.54 dB to 73.78 dB between two CI runs, with a flat in-band floor near −87 dBFS that the model at the same corner did not show.
+     - major
+     - cause found in the simulation, not the circuit: device bypass, added to the whole-circuit harness to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge each period, against 0.00006 % without it. CI keeps bypass because the tone without it does not fit CI's time; the tone row's figure is a lower bound of the circuit's, and ``make tone-exact`` runs the same deck without bypass
+     - ``make dac-charge`` (``bypass_residue_pct`` 0.21187, ``exact_residue_pct`` 6.18e-05); ``make tone-exact``: 86.72 dB at tt

@@ -44,26 +44,52 @@ def model_figures(run, corner="tt"):
     return json.loads(path.read_text())
 
 
-def plot_spectra(run, label, output):
-    folder = run / "spec" / "tone" / "tt"
-    vdd = 1.8
+def tone_spectrum(folder, vdd=1.8):
     time, waves = read_record(folder / "record.txt", ("dout2", "dout1", "dout0", "x1p", "x1n", "x2p", "x2n"))
     codes = codes_from_waves(time, waves, vdd, TONE_FIRST_EDGE, PERIOD, TONE_COUNT)
-    frequency, transistors = spectrum_dbfs(code_volts(codes))
-    model = loop.from_blocks(model_figures(run))
+    return spectrum_dbfs(code_volts(codes))
+
+
+def bench_sndr_db(folder):
+    """The SNDR that the tone bench's post-processing printed for this record."""
+    values = read_echoed(folder / "post.log", ("sndr_db",))
+    return float(values["sndr_db"])
+
+
+def plot_spectra(run, label, output, exact=None, exact_label="", with_ci_tone=True):
+    """Model and transistor spectra of the same 2560-code record; the legend gives each one's SNDR, which is
+    also printed. The model runs twice on the tt block figures: with its comparator and input noise, and
+    without them, as the transistor records are noise-free."""
+    figures = model_figures(run)
+    model = loop.from_blocks(figures)
     settle = loop.SETTLE_CODES
     result = loop.simulate(model, loop.tone_input(model, -6.0, settle + TONE_COUNT + 1), seed=1)
     model_frequency, model_db = spectrum_dbfs(code_volts(result.codes[settle:settle + TONE_COUNT]))
+    periods = TONE_COUNT * loop.TONE_HZ / figures["clock_hz"]
+    model_sndr = loop.tone_record(model, -6.0, seed=1, periods=periods)["sndr_db"]
+    quiet = loop.from_blocks(dict(figures, comparator_noise_v=0.0, input_noise_v=0.0))
+    quiet_sndr = loop.tone_record(quiet, -6.0, seed=1, periods=periods)["sndr_db"]
+    print(f"model, tt block figures, 2560 codes: {model_sndr:.2f} dB with its noise, {quiet_sndr:.2f} dB without")
 
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.semilogx(model_frequency, model_db, color="tab:orange", linewidth=0.8, label="model, tt block figures")
-    axes.semilogx(frequency, transistors, color="tab:blue", linewidth=0.8, label="transistors, tt")
+    axes.semilogx(model_frequency, model_db, color="tab:orange", linewidth=0.8,
+                  label=f"model, tt block figures: {model_sndr:.2f} dB ({quiet_sndr:.2f} dB noise-free)")
+    tones = []
+    if with_ci_tone:
+        tones.append((run / "spec" / "tone" / "tt", "tab:blue", "transistors, tt, device bypass"))
+    if exact is not None:
+        tones.append((exact / "spec" / "tone_exact" / "tt", "tab:green", f"transistors, tt, no bypass ({exact_label})"))
+    for folder, colour, name in tones:
+        frequency, transistors = tone_spectrum(folder)
+        sndr = bench_sndr_db(folder)
+        print(f"{name}: {sndr:.2f} dB")
+        axes.semilogx(frequency, transistors, color=colour, linewidth=0.8, label=f"{name}: {sndr:.2f} dB")
     axes.axvline(10e3, color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS (Hann window)")
     axes.set_ylim(-160, 5)
-    axes.set_title(f"-6 dBFS 1 kHz, 2560 codes ({label})", fontsize=9)
-    axes.legend(fontsize=8)
+    axes.set_title(f"-6 dBFS 1 kHz, 2560 codes, SNDR 0.5 Hz to 10 kHz ({label})", fontsize=9)
+    axes.legend(fontsize=7, loc="lower left")
     axes.grid(True, which="both", linewidth=0.3)
     save(figure, output)
 
@@ -132,8 +158,15 @@ def main():
     parser.add_argument("--run", type=Path, default=Path("build/signoff/hoamod"), help="signoff's run folder")
     parser.add_argument("--label", required=True, help="the run, as the plots name it")
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--exact", type=Path, help="run folder of `make tone-exact`, drawn on the spectra too")
+    parser.add_argument("--exact-label", default="", help="that run, as the plot names it")
+    parser.add_argument("--without-ci-tone", action="store_true",
+                        help="leave out the tone of the sign-off run, for a run whose tone gave no record")
     arguments = parser.parse_args()
-    plot_spectra(arguments.run, arguments.label, arguments.out / "spectrum.png")
+    if arguments.without_ci_tone and arguments.exact is None:
+        parser.error("--without-ci-tone needs --exact, or the spectra would hold the model alone")
+    plot_spectra(arguments.run, arguments.label, arguments.out / "spectrum.png", arguments.exact, arguments.exact_label,
+                 not arguments.without_ci_tone)
     plot_sndr_curve(arguments.run, arguments.label, arguments.out / "sndr_amplitude.png")
     plot_wakeup(arguments.run, arguments.label, arguments.out / "wakeup.png")
     plot_dac_units(arguments.run, arguments.label, arguments.out / "dac_units.png")

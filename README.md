@@ -21,60 +21,71 @@ fixed, checked time. There is no dynamic element matching, so the DAC's unit mat
 
 ## Results
 
-The table below is the sign-off of the CI run on a clean clone of commit 8810077 (2026-12-23), with an empty
-HOME. `signoff/hoamod.toml` ended SIGNOFF FAIL in that run, because 5 of the 30 model runs at ss_cold did not
-finish (their block run's operating point does not converge) and the `sndr` row was not yet on the open list.
-It is listed in `signoff/pending` since, with the figures of the other 25 runs (74.45 to 81.81 dB).
-`signoff/dac_array.toml` ended SIGNOFF PASS. Every planted fault was caught (the OTA1 Miller capacitor by
-`ota1_pm`, a DAC unit stack one device short in the layout by `loop_stable`, the synchroniser cleared on the
-clock by `logic_bench`, and the array's row link by LVS). The sign-off took 4896 s of wall time and 404.8
-CPU-minutes on 8 cores, and CI 81 min 50 s in all.
+The table below is the sign-off of the CI run on a clean clone of commit 91fff2b (2026-12-24), the first
+with the re-centred loop (C1 of 13 pF, R_c1 and R_c2 of 8 and 10 segments), with an empty HOME and nothing
+else running on the machine. Both configurations ended SIGNOFF PASS: every one of the 36 rows of
+`signoff/hoamod.toml` was met, among them the transistor `tone` at 72.74 dB, `sndr` 73.53 to 82.42 dB over
+the 30 model runs and `loop_stable` −1 dBFS at every corner, and the offset stretch row is now met as well
+(−0.81 to 1.08 mV). Every planted fault was caught (the OTA1 Miller capacitor by `ota1_pm`, a DAC unit stack
+one device short in the layout by `loop_stable`, the synchroniser cleared on the clock by `logic_bench`, and
+the array's row link by LVS), and the 134 unit tests passed. The sign-off took 4801 s of wall time and 380.4
+CPU-minutes on 8 cores, and CI 80 min 11 s in all; the tone run alone took about 75 minutes, at 1.754 s of
+CPU a cycle. The project's budgets of CI time and of a whole-circuit cycle's cost are not met, and the top
+end of the model's loop-gain sweep is still a knife-edge; these three stay in `signoff/pending`, which CI
+prints. The CI run of commit 49d6ef1 before the re-centring, also alone on the machine, ended SIGNOFF PASS
+too, in 69 min 49 s with 405.1 CPU-minutes, the tone at 73.78 dB and 1.550 s a cycle; the run of commit
+558a533 before it ended SIGNOFF FAIL because its tone ran past the bench's 115 minutes on a machine that
+also ran `make tone-exact`.
 
 "On the schematic" means the whole circuit or block as SPICE, with the DAC array extracted from its layout
 wherever it is simulated; the `model` rows are figures of the loop model fed by block runs of that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit on transistors, -6 dBFS tone, in-band SNDR of a short noise-free record | at least 68 | 73.78 | dB | tt | 73.78 | 73.78 | met on the schematic |
-| SNDR 0.5 Hz-10 kHz, -6 dBFS 1 kHz tone (model, worst corner, worst mismatch seed) | at least 68 |  | dB |  |  |  | not measured |
+| Whole circuit on transistors, -6 dBFS tone, in-band SNDR of a short noise-free record | at least 68 | 72.74 | dB | tt | 72.74 | 72.74 | met on the schematic |
+| SNDR 0.5 Hz-10 kHz, -6 dBFS 1 kHz tone (model, worst corner, worst mismatch seed) | at least 68 | 73.526 | dB | ss_cold sample 4 | 73.526 | 82.415 | met on the schematic |
 | DAC unit current sigma (extracted array, every corner) | at most 0.07 | 0.041703 | % | ss_cold, sigma of 30 samples | 0.029452 | 0.041703 | met on the schematic |
-| Input-referred offset, untrimmed (schematic, every corner and seed) | at least -4, at most 4 | 2.276 | mV | ss_cold sample 5 | -0.974 | 2.276 | met on the schematic |
-| Mean code error at -0.5, 0, +0.5 FS, untrimmed (whole modulator on transistors) | at least -1, at most 1 | 0.1849 | %FS | ff_hot vin_fs=0.5 | -0.1845 | 0.1849 | met on the schematic |
+| Input-referred offset, untrimmed (schematic, every corner and seed) | at least -4, at most 4 | 1.076 | mV | tt sample 4 | -0.81 | 1.076 | met on the schematic |
+| Mean code error at -0.5, 0, +0.5 FS, untrimmed (whole modulator on transistors) | at least -1, at most 1 | -0.181 | %FS | ff_hot vin_fs=-0.5 | -0.181 | 0.1798 | met on the schematic |
 | Wake-up, power-down release to valid data (transistors): the later of DV rising and the DAC current settling within 0.5% | at most 20 | 14.65 | us | tt | 14.65 | 14.65 | met on the schematic |
-| Power-down supply current, clock stopped (every corner, fast 70 C included) | at most 1 | 0.071126 | uA | ff_hot | 0.028335 | 0.071126 | met on the schematic |
-| First-OTA phase margin, loaded | at least 55 | 90.701 | deg | ff_hot | 90.701 | 115.39 | met on the schematic |
-| Supply current, running, at typical | at most 1.1 | 0.58526 | mA | tt | 0.58526 | 0.58526 | met on the schematic |
-| SNDR stretch (model, worst corner, worst mismatch seed) | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| Input-referred offset stretch | at least -2, at most 2 | 2.276 | mV | ss_cold sample 5 | -0.974 | 2.276 | missed on the schematic (stretch) |
+| Power-down supply current, clock stopped (every corner, fast 70 C included) | at most 1 | 0.071344 | uA | ff_hot | 0.028026 | 0.071344 | met on the schematic |
+| First-OTA phase margin, loaded | at least 55 | 90.222 | deg | ff_hot | 90.222 | 115.61 | met on the schematic |
+| Supply current, running, at typical | at most 1.1 | 0.58502 | mA | tt | 0.58502 | 0.58502 | met on the schematic |
+| SNDR stretch (model, worst corner, worst mismatch seed) | at least 72 | 73.526 | dB | ss_cold sample 4 | 73.526 | 82.415 | met on the schematic (stretch) |
+| Input-referred offset stretch | at least -2, at most 2 | 1.076 | mV | tt sample 4 | -0.81 | 1.076 | met on the schematic (stretch) |
 | Largest 1 kHz tone the modelled loop keeps stable, quantizer delay included | at least -3 | -1 | dBFS | tt | -1 | -1 | met on the schematic |
-| First-OTA common-mode loop phase margin, loaded | at least 45 | 60.033 | deg | ff_hot | 60.033 | 72.26 | met on the schematic |
-| Second-OTA phase margin, loaded | at least 45 | 91.275 | deg | ff_hot | 91.275 | 107.04 | met on the schematic |
-| Second-OTA common-mode loop phase margin, loaded | at least 45 | 68.174 | deg | ff_hot | 68.174 | 75.808 | met on the schematic |
-| Summing amplifier phase margin, loaded by the quantizer | at least 45 | 60.083 | deg | tt | 60.083 | 60.852 | met on the schematic |
-| Summing amplifier common-mode loop phase margin | at least 45 | 52.048 | deg | ff_hot | 52.048 | 61.035 | met on the schematic |
+| First-OTA common-mode loop phase margin, loaded | at least 45 | 60.022 | deg | ff_hot | 60.022 | 72.216 | met on the schematic |
+| Second-OTA phase margin, loaded | at least 45 | 91.497 | deg | ff_hot | 91.497 | 107.26 | met on the schematic |
+| Second-OTA common-mode loop phase margin, loaded | at least 45 | 68.295 | deg | ff_hot | 68.295 | 75.883 | met on the schematic |
+| Summing amplifier phase margin, loaded by the quantizer | at least 45 | 65.009 | deg | ss_cold | 65.009 | 66.136 | met on the schematic |
+| Summing amplifier common-mode loop phase margin | at least 45 | 52.225 | deg | ff_hot | 52.225 | 61.333 | met on the schematic |
 | Bias regulation loop phase margin | at least 45 | 59.31 | deg | ss_cold | 59.31 | 69.594 | met on the schematic |
 | Bias start-up with the DAC array as its load: power-down release or supply ramp to DAC current within 0.5% | at most 7.5 | 5.1617 | us | ff_hot | 3.0149 | 5.1617 | met on the schematic |
-| Model minus transistors, mean code at -0.5, 0, +0.5 FS | at least -0.5, at most 0.5 | -0.0746 | %FS | ff_hot vin_fs=-0.5 | -0.0746 | 0.0708 | met on the schematic |
+| Model minus transistors, mean code at -0.5, 0, +0.5 FS | at least -0.5, at most 0.5 | -0.078 | %FS | ff_hot vin_fs=-0.5 | -0.078 | 0.0761 | met on the schematic |
 | Self-checking bench around the model, RTL and gate level: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 19.372 | ns | tt | 19.372 | 19.372 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1989 | ns | tt | 0.1989 | 0.1989 | met |
 | Routed logic: detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Summer output common mode 10.9 us after PD falls, inputs and outputs starting at VSS | at least 0.8, at most 1 | 0.90046 | V | ss_cold | 0.90001 | 0.90046 | met on the schematic |
-| Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.23472 | % | ff_hot | -0.23472 | -0.16579 | met on the schematic |
-| Slowest comparator decision at 0.5 mV overdrive, well inside the half period before retiming | at most 50 | 2.96 | ns | ss_cold | 1.6 | 2.96 | met on the schematic |
-| Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | 3.2243 | mV | ss_cold | 2.3078 | 3.2243 | met on the schematic |
-| Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | -3.0657 | mV | ss_cold | -3.0657 | -2.1719 | met on the schematic |
+| Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.2613 | % | ff_hot | -0.2613 | -0.18458 | met on the schematic |
+| Slowest comparator decision at 0.5 mV overdrive, well inside the half period before retiming | at most 50 | 2.93 | ns | ss_cold | 1.58 | 2.93 | met on the schematic |
+| Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | 3.2887 | mV | ss_cold | 1.9182 | 3.2887 | met on the schematic |
+| Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | -3.1354 | mV | ss_cold | -3.1354 | -2.0369 | met on the schematic |
 | Crossing of D and DB, high enough that one steering switch of a pair is always on | at least 1 | 1.4009 | V | ss_cold | 1.4009 | 1.5483 | met on the schematic |
-| Code standard deviation over the offset record | at most 1 | 0.5385 | steps | ff_hot sample 2 | 0.4999 | 0.5385 | met on the schematic |
-| Peak differential x1 over the offset record | at most 0.6 | 0.3228 | V | ff_hot sample 2 | 0.1256 | 0.3228 | met on the schematic |
-| Peak differential x2 over the offset record | at most 0.6 | 0.2079 | V | ff_hot sample 3 | 0.0567 | 0.2079 | met on the schematic |
-| Code standard deviation over the mean-code record | at most 1 | 0.6184 | steps | ff_hot vin_fs=-0.5 | 0.4386 | 0.6184 | met on the schematic |
-| Peak differential x1 over the mean-code record | at most 0.6 | 0.3634 | V | ff_hot vin_fs=-0.5 | 0.123 | 0.3634 | met on the schematic |
-| Peak differential x2 over the mean-code record | at most 0.6 | 0.1676 | V | ff_hot vin_fs=-0.5 | 0.0419 | 0.1676 | met on the schematic |
+| Code standard deviation over the offset record | at most 1 | 0.6083 | steps | ff_hot sample 4 | 0.4999 | 0.6083 | met on the schematic |
+| Peak differential x1 over the offset record | at most 0.6 | 0.2644 | V | ff_hot sample 4 | 0.1027 | 0.2644 | met on the schematic |
+| Peak differential x2 over the offset record | at most 0.6 | 0.1767 | V | ff_hot sample 1 | 0.0407 | 0.1767 | met on the schematic |
+| Code standard deviation over the mean-code record | at most 1 | 0.6344 | steps | ff_hot vin_fs=0.5 | 0.4386 | 0.6344 | met on the schematic |
+| Peak differential x1 over the mean-code record | at most 0.6 | 0.3077 | V | ff_hot vin_fs=-0.5 | 0.1033 | 0.3077 | met on the schematic |
+| Peak differential x2 over the mean-code record | at most 0.6 | 0.1614 | V | ff_hot vin_fs=0.5 | 0.0373 | 0.1614 | met on the schematic |
 | Ladder current sigma over mismatch, bias block into the real ladder | at most 0.5 | 0.41926 | % | ff_hot, sigma of 30 samples | 0.40328 | 0.41926 | met on the schematic |
 
 ### Runs outside CI
+
+The transistor runs in this table were made with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14
+segments), before the loop was re-centred, and have not been repeated with the present set; the model runs
+name their set.
 
 | Run | Figures | Source |
 |---|---|---|
@@ -83,11 +94,43 @@ wherever it is simulated; the `model` rows are figures of the loop model fed by 
 | `make offset-long` at ss_cold, 800 codes against 200 | −0.970 and −0.714 mV against −1.024 and −0.664 mV (breakpoints after rising edges only) | schematic, extracted array |
 | `make overload` at tt: 1.2 FS for 1 ms, then −6 dBFS | code 7 throughout the overload, x1 and x2 back within 10 cycles | schematic, extracted array |
 | `make crossings` | every row met at both crossings (`doc/crossings.md`) | schematic |
-| `scripts/loop_sweep.py` | loop gain 0.7 to 1.6 times nominal, overload (`doc/loop_model.md`) | model |
+| `scripts/loop_sweep.py sweep` and `overload` | loop gain 0.7 to 1.6 times nominal, overload (`doc/loop_model.md`); with `--swing 1.29`, the swing measured at ss_cold, the present set gives 73.5 to 77.5 dB and −1 dBFS from 0.7 to 1.6 times at seed 1, the first set (`--coefficients first`) 77 dB and −1 dBFS from 0.8 to 1.5 times only | model |
+| `scripts/loop_sweep.py search` and `segments`, swing 1.29 V | both coefficients from 0.6 to 1.2 times the first set's at C1 of 10 and 13 pF: the first set holds 1 of 6 end cases (scales 0.7 and 1.6, seeds 1 to 3), the best whole-segment sets at 13 pF, the present one among them, hold 5 of 6, none all six (`doc/loop_model.md`) | model |
+| `make tone-exact`: the tt tone with device bypass off | 86.72 dB, x1 at 0.232 V, 3.26 s of CPU a cycle | schematic, extracted array |
+| `make dac-charge` at tt: the DAC's charge each period, fitted to the code and the units switching | 0.21187 % of a code step rms left with the harness's device bypass, 0.00006 % without | schematic, extracted array |
 
 The transistor tone at tt fell from 88.54 dB (CI run of commit 0d5a754, earlier circuit) to 73.78 dB in the
-CI run of commit 8810077, while the model gives 81.5 dB at tt with its noise. The cause is not found yet and
-the case is open in `signoff/pending`.
+CI run of commit 8810077, and gave 73.78 dB again in the CI run of commit 49d6ef1. The cause lies in the
+simulation, not the circuit: device bypass, which the
+whole-circuit harness took on to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge
+each period (`make dac-charge`), an error that enters at the loop's input and is not shaped. The same deck
+without bypass gives 86.72 dB (`make tone-exact`). CI keeps bypass, so the `tone` row's figure is a lower
+bound of the circuit's (design failures, "Transistor tone at tt down to 73.78 dB").
+
+### Model against transistors
+
+The patch team budgets from the loop model, so it is held against the whole circuit on two figures. The
+locked one is the mean code at −0.5, 0 and +0.5 FS: the `dc` bench runs the whole circuit, then the model
+on the block runs of the same corner at the same input, and in the CI run of commit 91fff2b the two agreed
+within −0.078 to 0.0761 %FS at every corner (row `model_agree`, limit ±0.5 %FS). The other is the tone at
+tt, −6 dBFS 1 kHz over the same 2560 codes:
+
+| Run | Loop set | SNDR 0.5 Hz to 10 kHz | Source |
+|---|---|---|---|
+| loop model on the tt block figures of the CI run of commit 91fff2b, without its noise | present | 84.82 dB | model |
+| the same, with its comparator and input noise (81.81 dB over the 40960 codes of the `sndr` row) | present | 80.45 dB | model |
+| `tone` row of the CI run of commit 91fff2b, device bypass on | present | 72.74 dB | schematic, extracted array |
+| loop model on the tt block figures of the CI run of commit 49d6ef1, without its noise | first | 89.23 dB | model |
+| `make tone-exact`, device bypass off (commit 5a97c22) | first | 86.72 dB | schematic, extracted array |
+| `tone` row of the CI run of commit 49d6ef1, device bypass on | first | 73.78 dB | schematic, extracted array |
+
+The transistor records are noise-free, so the noise-free model is the one to set beside them. With the
+first set the model stood 2.5 dB above the circuit without bypass. With the present set the tone without
+bypass has not been run: `make tone-exact` takes about two and a half hours of CPU and was stopped when the
+loop was re-centred. The model figures and the spectra come from `make datasheet` on the CI run of commit
+91fff2b, which prints them and draws the model and the transistor spectrum on one plot:
+
+![Spectra at -6 dBFS](doc/spectrum.png)
 
 ## Ports
 
@@ -103,12 +146,18 @@ the case is open in `signoff/pending`.
 
 ## Design
 
-- **Loop.** x1 = ∫(u − v), x2 = ∫x1 and y = 0.5·(u + x1 + 0.714·x2) at the quantizer. With R_in = 50 kΩ,
-  C1 = 10 pF, R2 = 200 kΩ and C2 = 5 pF the loop coefficients are k1 = 0.78·fs and k2 = 0.22·fs². They were
-  chosen with the half-period DAC delay included. The Python model (`model/loop.py`, `doc/loop_model.md`)
-  gives 77 dB and a largest stable tone of −1 dBFS from 0.8 to 1.28 times the nominal loop gain with every
-  block at its budget. x1 reaches 0.55 V at 1.28 times (ff_hot, where R_in·C1 is 0.78 times nominal) and clips
-  from 1.4 times upward, and the linear loop is unstable at 1.6 times.
+- **Loop.** x1 = ∫(u − v), x2 = ∫x1 and y = 0.5·u + 0.625·x1 + 0.5·x2 at the quantizer. With R_in = 50 kΩ,
+  C1 = 13 pF, R2 = 200 kΩ and C2 = 5 pF the sampled loop coefficients are a1 = 0.751 and a2 = 0.235, chosen
+  with the half-period DAC delay included. The first set (C1 = 10 pF, R_c1 and R_c2 of 10 and 14 segments,
+  a1 = 0.781 and a2 = 0.218) ran out of margin at both ends of the loop-gain sweep; a search of both
+  coefficients in the Python model (`model/loop.py`, `doc/loop_model.md`) chose the present set, which keeps
+  k1 within 4 %, raises k2 by 8 % and takes C1 to the top of the architecture's range so that x1 and x2
+  shrink. With every block at its budget and the integrator swing measured in place (1.29 V differential at
+  ss_cold, where an OTA's gain in place has halved), the model gives 73 to 77.5 dB and a largest stable tone of
+  −1 dBFS from 0.7 to 1.5 times the nominal loop gain at seeds 1 to 3. At 1.6 times it gives 75 dB, and the
+  largest stable tone is −1 dBFS at two of the three seeds and −6 dBFS at the third; a 0.01 % change of the
+  summer's bandwidth moves it from −1 to −7 dBFS at seed 1, so that end is a knife-edge. The corners span
+  0.78 to 1.28 times.
 - **Quantizer timing.** The comparators decide on the rising edge. A latch a bit in the DAC drivers is
   transparent while CLK is low, so the DAC takes each decision at the falling edge and the excess loop delay is
   exactly half a period (195 ns) at every corner. The latch closes within two inverters of the rising edge, before
@@ -188,8 +237,9 @@ charge term added to the first code, and counts every in-band bin but the tone a
 
 ### Cost of a whole-circuit cycle
 
-A whole-circuit cycle cost 1.820 s of CPU at tt in the tone run of the CI run of commit 8810077, with the
-machine full, against the 0.6 s budgeted (1.553 s in the CI run of commit 0d5a754). The same 40 µs scratch
+A whole-circuit cycle cost 1.754 s of CPU at tt in the tone run of the CI run of commit 91fff2b, against the
+0.6 s budgeted (1.550 s in the CI run of commit 49d6ef1 before the loop was re-centred, 1.820 s in the CI run
+of commit 8810077, with the machine full, and 1.553 s in the CI run of commit 0d5a754, an earlier circuit). The same 40 µs scratch
 deck from PD release was run after each change, so the changes compare with each other. The design failures
 record each step under "Cycle cost, attempts".
 
@@ -206,10 +256,13 @@ runs of `make tone-corners` cost 1.59 to 1.64 s a cycle at ss_cold and ff_hot. T
 and it is listed in `signoff/pending`. Every analog block stays transistors with the same loads, and the control
 logic stays its kit-cell netlist in every deck.
 
-The faster decks give the same answers where the circuit did not change in between. With bypass and without
-it, the mean-code error at +0.5 FS and tt is 0.1808 and 0.1754 %FS. Between the CI runs of commits 0d5a754 and
-8810077 the circuit changed as well (latches, drawn array, summer common mode, bias), so those runs differ by
-both:
+The faster decks give the same mean codes, but not the same tone SNDR. With bypass and without it, the
+mean-code error at +0.5 FS and tt is 0.1808 and 0.1754 %FS. The tt tone gives 86.72 dB without bypass
+(`make tone-exact`, 3.26 s of CPU a cycle on a loaded machine) against 73.78 dB with it (CI runs of commits
+8810077 and 49d6ef1), because bypass leaves an unshaped error in the DAC's charge each period (`make dac-charge`). CI
+keeps bypass, because the tone without it would not fit CI's time, so the `tone` row's figure is a lower
+bound of the circuit's. Between the CI runs of commits 0d5a754 and 8810077 the circuit changed as well
+(latches, drawn array, summer common mode, bias), so those runs differ by both:
 
 | Figure | CI run of 0d5a754 | CI run of 8810077 |
 |---|---|---|

@@ -3,7 +3,8 @@
 The locked corners pair slow transistors with cold, low supply and high-value passives, and fast transistors
 with hot, high supply and low-value passives. The specification's ranges also allow the two crossings below.
 In them the bias currents, which are VREF over res_high_po, move against the transistors. Every block bench ran
-once at both, outside CI.
+once at both, outside CI, with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14 segments); they
+have not been repeated since the loop was re-centred.
 
 | Corner | Process | VDD (V) | Temperature (C) | res, cap | VREF (V) | Iu (uA) |
 |---|---|---|---|---|---|---|

@@ -220,17 +220,60 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Fix: the final level is the mean of the last 16 periods (`model.settling.final_level`). The same record then gives the DAC current settled at 6.25 us and `t_us` 14.65 us.
 - Run: `signoff sim signoff/hoamod.toml wakeup --corner ss_cold`, and `tests/test_settling.py`.
 
+### Tone without a figure in the CI run of commit 558a533
+- Seen: the `tone` row gave no value, because its ngspice run had not finished after the bench's 115 minutes. It had used 107 minutes of CPU, against about 67 in a run alone.
+- Cause: the machine was shared. `make tone-exact`, a 2560-cycle run without bypass, ran beside CI for its first 79 minutes, with the sign-off's own runs already filling the eight cores, so the tone got less than a core of its own.
+- Fix: none in the circuit or the bench, and the time-out stays. Runs outside CI are no longer started while CI runs.
+- Run: the CI run of commit 49d6ef1, alone on the machine: the tone ended in about 67 minutes at 1.550 s of CPU a cycle, with 73.78 dB, and CI took 69 min 49 s.
+
 ## Loop model
 
 ### Model runs at ss_cold that never finish
 - Seen: in the CI run of commit 8810077, 5 of the 30 `model` runs at ss_cold (seeds 2, 3, 4, 5 and 10) timed out, so the `sndr` row had no figure. The same seeds hung in a trial run before it.
-- Cause: the operating point of the loop-filter block run (INT1, INT2, summer and quantizer, with 10^12 H inductors closing each integrator at DC) does not converge at those seeds. ngspice reports a singular matrix at the CMFB reference node of OTA2 and OTA1, and gmin stepping, source stepping and the transient operating point all fail, so each later analysis retries for minutes.
+- Cause: the loop-filter block run closed each integrator at DC with 10^12 H inductors straight across C1 and C2. Those tie each OTA's inputs to its own outputs, so the common mode of the virtual grounds was forced to the output common mode and the DAC's common-mode current had to flow through the OTA outputs against their CMFB, unlike the running loop. At those seeds ngspice found no operating point: a singular matrix at the CMFB reference node of OTA2 and OTA1, with gmin stepping, source stepping and the transient operating point all failing, so each later analysis retried for minutes.
 - Tried in scratch runs of that deck: nodesets on the loop nodes at 0.9 V, rshunt of 10^12 Ω, more gmin and source steps, noopiter, KLU, and tighter pivot settings. None converged.
-- Fix: none yet. The `sndr` row is open in `signoff/pending` with the 25 figures that exist (74.45 to 81.81 dB). The same deck's DC sweep of the integrator outputs, first used to measure the swing, also failed to converge at ss_cold, so the model clips at the 0.6 V budget instead (`model_swing` in `signoff/pending`).
-- Run: `build/signoff/hoamod/spec/model/ss_cold_sample_2` of that CI run, and `signoff sim signoff/hoamod.toml model --corner ss_cold`.
+- Fix: a differential DC servo across each integrator: its output difference, through a 10^12 H and 1 Ω low-pass (corner near 10^-13 Hz, noiseless resistor), steers a floating current of 10 mS times that difference between the two virtual grounds. It closes the differential mode only, so the virtual grounds keep the common mode that R_in and the DAC's sources give them. The net current at codes 3 and 4 is twice the servo current. A servo with a sense gain of 10^4 and 1 µS found its operating point at ss_cold without mismatch only through the transient fallback, so the gain sits in the 10 mS.
+- Run: `signoff sim signoff/hoamod.toml model --corner C --samples 10` at each corner (scratch, with the swing runs of the next entry): all 33 runs finished, `sndr` 74.22 to 76.72 dB at ss_cold, 76.77 to 80.63 dB at tt and 78.55 to 81.77 dB at ff_hot, `loop_stable` −1 dBFS at every corner. The loop-filter deck of seed 2 alone converged with the servo and not with the inductors.
+
+### Model clipped at the swing budget, not at a measured swing
+- Seen: the model clipped both integrators at the 0.6 V budget (±0.3 V a side), because the DC sweep of the loop filter's outputs had not converged at ss_cold.
+- Fix: with the servos of the entry above, each servo's sense carries a held level, and the loop-filter run holds x1 and x2 at ±1.0 to ±1.8 V in 0.2 V steps (first ±0.8 to ±2.0 V; the ends were never used, since the gain holds 90 % at 1.0 V and has halved by 1.6 V at every corner), each with an operating point and a 1 kHz ac run. The swing is the smallest output, over both OTAs and both signs, at which the gain in place has fallen to half of its gain at zero, interpolated between held levels. A DC sweep of the held level was tried first: each of its points needed gmin stepping, about 2.5 s of CPU a point at ss_cold, so a fixed grid of levels replaced it. With a linear servo, the ±1.8 V levels at tt, past the swing, ended in operating points with x1 at ∓2.5 V, outside the rails, reached only through the transient fallback; the servo now steers at most 20 µA (a tanh of 10 mS around zero), and the same levels leave the outputs saturated at 1.79 V with the gain near zero.
+- Run: a scratch deck at ss_cold without mismatch on a 0.1 V grid: OTA1's gain in place falls from 3067 at zero to 2785 at −1.0 V, 1988 at −1.3 V and 805 at −1.4 V; OTA2's from 2027 to 1834, 1156 and 336. The bench's grid gives 1.31 V for x1 and 1.29 V for x2 there.
+
+### MSA of −9 dBFS at some seeds with mismatch
+- Seen: with mismatch, the model's largest stable tone read −9 dBFS at some ss_cold seeds (3 of 6 seeds outside CI), while the `loop_stable` row, without mismatch, reads −1 dBFS at every corner. With the swing measured and the block runs of a seed on one die (next entries), the ten seeds of each corner read −9 (four), −8, −7, −4 and −1 (three) dBFS at ss_cold, −9, −5, −4 and −1 (seven) at tt, and −4, −3 and −1 (eight) at ff_hot.
+- Cause: the scan's rise condition, not the swing or the loop's stability. At ss_cold seed 3 (before the block runs shared one die) the SNDR stays at 72.5 to 73.4 dB from −12 to −7 dBFS with x1 and x2 below 0.18 V, and −8 dBFS falls below −11 dBFS, so the scan stops. The DAC units of that seed spread by −0.055 to +0.089 %, and with no DEM that sets the second harmonic at −75 to −79 dBc, which grows with the tone, so the SNDR does not rise. With the same seven units replaced by their mean, the SNDR rises from 73.3 dB at −12 dBFS to 76.6 dB at −8 dBFS and 78.1 dB at −6 dBFS, with the harmonics below −98 dBc.
+- Fix: none; the architecture has no DEM, and the `sndr` row carries the harmonic. The datasheet states it.
+- Run: the loop model on the block figures of `signoff sim signoff/hoamod.toml model --corner ss_cold --samples 10`, seed 3, scanned without stopping early, and again with equal units (scratch).
+
+### Block runs of one seed on different dies
+- Seen: each of the model bench's three decks (blocks, thresholds, loop filter) drew its own mismatch at the seed, so the DAC units, the thresholds and the offset of one model run did not come from one die. At tt seed 1 the bias lines agreed across the decks, but the ladder's centre tap read 0.89248, 0.89209 and 0.89370 V.
+- Cause: ngspice draws each device's mismatch in the order of the netlist. A scratch pair of decks showed it: one extra transistor ahead of two others shifted their draws by one device, one after them changed nothing. The bias block stood first in every deck, the other blocks in different orders and with bench devices between them.
+- Fix: every model deck lists the bias block, the DAC array, INT1, INT2, the summer and the quantizer's ladder and comparators first, in that order, and its bench devices after them. The blocks deck holds INT1 and INT2 powered down and in reset, the thresholds deck also the summer. R_in, C1, R2 and C2 are still read on copies after the die, and so is the comparator input stage whose noise is taken; their mismatch does not enter the model.
+- Run: the three decks of `signoff sim signoff/hoamod.toml model --corner tt --samples 2` at seed 1, with an operating point and a print of the bias lines and the centre tap: VG, VCASN, VBP and the centre tap agree to ten digits across the decks (0.89235337646 V at the tap), VCASP to 0.3 nV. Then `signoff sim signoff/hoamod.toml model --corner C --samples 10` at each corner (scratch): all 33 runs finished, `sndr` 73.01 to 78.33 dB at ss_cold, 75.34 to 81.42 dB at tt and 77.44 to 82.28 dB at ff_hot, `loop_stable` −1 dBFS at every corner.
+
+### Comparator 5's threshold at two seeds
+- Seen: comparator 5 read −10 and −11 mV threshold errors at mismatch seeds 1 and 2 of the model bench at tt, against 0 without mismatch.
+- Cause: the comparators' own mismatch. Over ten seeds at each corner, the thresholds at YP − YN, less their mean and the nominal steps, spread by 3.4 to 8.5 mV sigma, the outer ones most; comparator 5's mean error is −2.3 mV at tt with 6.9 mV sigma, so −10 and −11 mV lie within its spread.
+- Fix: none needed; the model takes each seed's thresholds as they stand.
+- Run: the block figures of the scratch runs `signoff sim signoff/hoamod.toml model --corner C --samples 10` at each corner.
+
+### OTA1's gain in place steps down near 80 Hz
+- Seen: OTA1's gain in place, x1 over the virtual-ground difference, falls from 3447 at 1 Hz to about 2900 from 300 Hz up at tt, while OTA2's stays flat.
+- Cause: OTA1's gain depends on its resistive load, and R2 loads it through INT2's virtual ground, whose impedance is about 1/(2π f C2 A2). That equals R2 near 1/(2π R2 C2 A2) ≈ 80 Hz, so below it R2 stops loading x1 and the gain rises. With 1 nF added across each side of C2, the step moves below 1 Hz and the gain is 2884 from 3 Hz up.
+- Fix: none needed; the running loop loads OTA1 the same way. The model takes the 1 kHz value, the lower one, across the band.
+- Run: the loop-filter deck of tt seed 1 from the scratch model runs, ac from 1 Hz to 10 kHz, with and without the added capacitors.
+
+### Loop-gain ends out of margin, attempts
+- Seen: with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14 segments), the model's loop-gain sweep, with the swing measured at ss_cold (1.29 V), holds 77 dB and −1 dBFS from 0.8 to 1.5 times the nominal loop gain, but at 1.6 x1 reaches the swing and no tone of the MSA scan holds, and at 0.7 the SNDR stops rising near −7 dBFS. Over seeds 1 to 3 that set holds one of the six end cases at the specification's 68 dB and −3 dBFS.
+- Cause: the half-period DAC delay and the 3-bit quantizer leave a narrow range of the two coefficients that is stable with its integrators inside the swing at 1.6 times and still shapes the noise hard enough at 0.7 times; the first set sat low in k2 for the low end and high in x1 for the top end.
+- Tried: a set with C1 of 15 pF and R_c1 and R_c2 of 8 and 11 segments, outside the architecture's 6.5 to 13 pF, which costs 2.5 dB at 0.8 and holds no better from 1.5 up; a search of both coefficients from 0.6 to 1.2 times at C1 of 10 and 13 pF, at seed 1, where three pairs at 13 pF cover 0.7 to 1.6; and the whole-segment sets near them at 13 pF over three seeds, the best of which hold five of the six end cases.
+- Fix: the levels take the set at 13 pF with R_c1 of 8 and R_c2 of 10 segments (C1 of two 57 × 57 µm plates), with the OTA benches' loads and the model's nominal figures to match. In the model it holds −1 dBFS at 0.7 at all three seeds, and at 1.6 at two of them (−6 dBFS at seed 2), so the item stays open with that figure. Before the change the candidate ran as single block benches in a scratch copy (`ota1` and `ota2` at ff_hot, `summer` at tt and ff_hot, `model` at ss_cold and ff_hot, `dc` at ff_hot and +0.5 FS, and `model` at tt with the planted DAC unit fault, which still read −10 dBFS); the CI run that follows the change judges it whole.
+- Run: `python3 scripts/loop_sweep.py sweep --swing 1.29 --coefficients first`, `... sweep --coefficients recentred`, `... sweep --swing 1.29` (the present set, seeds 1 to 3), `... search --swing 1.29 --workers 3` and `... segments --swing 1.29 --workers 4` (with `--c1-pf 10 --rc1 10 --rc2 14` for the first set); the tables are in the loop model notes.
 
 ### Transistor tone at tt down to 73.78 dB
-- Seen: the CI run of commit 8810077 gave 73.78 dB at tt, against 88.54 dB in the CI run of commit 0d5a754 and 81.5 dB from the model at tt with its noise. x1 peaked at 0.22 V.
-- Cause: not found yet. Between the two runs the DAC drivers, the drawn array, the summer common mode and the bias block changed.
-- Fix: none yet; open in `signoff/pending`.
-- Run: the `tone` bench at tt in that CI run; `doc/spectrum.png` draws its spectrum beside the model's.
+- Seen: the CI run of commit 8810077 gave 73.78 dB at tt, against 88.54 dB in the CI run of commit 0d5a754 and 81.5 dB from the model at tt with its noise. x1 peaked at 0.22 V. The in-band bins of the record lie flat near −87 dBFS from 3 to 10 kHz, where the model's shaped floor lies 10 to 30 dB lower, so an error entered at the loop's input unshaped.
+- Cause: device bypass, which entered the whole-circuit harness between the two runs to cut the cycle cost (design failures, "Cycle cost, attempts"). A bypassed device keeps its last current while its terminals move within the tolerances, and in the DAC that leaves an error in the charge of each period. The `dac_charge` bench drives the bias block, the seven DAC drivers and the extracted array, into held virtual grounds, with 1200 codes of the model's −6 dBFS tone, and fits the charge of each period to the code and to the units switching up and down. With the harness's options the fit leaves 0.212 % of a code step rms; with bypass off it leaves 0.00006 %. Referred to the input and spread over the band as white error, 0.212 % of a code step limits a −6 dBFS tone to about 76 dB. The switching itself acts as a delay of about 1.7 ns (−7.68 fC for each unit up, +7.67 fC for each unit down, with bypass off), which is linear and part of the loop's delay. In scratch decks, bypass with the default vntol and abstol left about as much error as with the harness's.
+- Fix: CI keeps device bypass, because the tone without it would take about 100 minutes and CI would not fit its limit; the `tone` row's figure is therefore held down by the simulator and sits well above its 68 dB. `make tone-exact` runs the same deck with bypass off outside CI.
+- Run: `make tone-exact`, the same tone deck with bypass off: 86.72 dB at tt, x1 peaking at 0.232 V, 3.26 s of CPU a cycle on a loaded machine. `make dac-charge` (`bypass_residue_pct` 0.21187, `exact_residue_pct` 6.18e-05 at tt); scratch copies of its deck with bypass and the default tolerances, and with a later `.options bypass=0` line after the harness's, which gave the figures of bypass off exactly, so a later line overrides the harness.
+
