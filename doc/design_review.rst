@@ -84,7 +84,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
    * - V1
      - A whole-circuit cycle cost 1.55 s of CPU at tt in the CI run of the first landing, against 0.6 s planned, and CI took 93 of its 120 minutes with the tone run starting 24 minutes in.
      - major
-     - tone row first in the lock; one latch a bit in the DAC drivers, and device bypass. Breakpoints after rising clock edges only were tried and dropped, because a kit flip-flop then flipped at ff_hot; the control logic under d_cosim was measured and dropped, because its bridges doubled the time points. Every step and its figure is in the design failures under "Cycle cost, attempts". The budget is still missed: 1.550 s a cycle and CI 69 min 49 s in the CI run of commit 49d6ef1, both on the open list
+     - tone row first in the lock; one latch a bit in the DAC drivers, and device bypass. Breakpoints after rising clock edges only were tried and dropped, because a kit flip-flop then flipped at ff_hot; the control logic under d_cosim was measured and dropped, because its bridges doubled the time points. Every step and its figure is in the design failures under "Cycle cost, attempts". The budget is still missed: 1.408 s a cycle, CI 64 min 27 s and 388.0 CPU-minutes of sign-off in the CI run of commit b60638f, all on the open list
      - ``cpu_s_per_cycle`` of the ``tone`` bench; the CI wall and CPU time that ``.ci/run`` prints; both in the README
    * - V2
      - The input estimate converted INT1's charge change with the nominal R_in·C1/T at every corner, which errs by the corner's RC spread.

@@ -21,21 +21,24 @@ fixed, checked time. There is no dynamic element matching, so the DAC's unit mat
 
 ## Results
 
-The table below is the sign-off of the CI run on a clean clone of commit 91fff2b (2026-12-24), the first
-with the re-centred loop (C1 of 13 pF, R_c1 and R_c2 of 8 and 10 segments), with an empty HOME and nothing
-else running on the machine. Both configurations ended SIGNOFF PASS: every one of the 36 rows of
-`signoff/hoamod.toml` was met, among them the transistor `tone` at 72.74 dB, `sndr` 73.53 to 82.42 dB over
-the 30 model runs and `loop_stable` −1 dBFS at every corner, and the offset stretch row is now met as well
-(−0.81 to 1.08 mV). Every planted fault was caught (the OTA1 Miller capacitor by `ota1_pm`, a DAC unit stack
-one device short in the layout by `loop_stable`, the synchroniser cleared on the clock by `logic_bench`, and
-the array's row link by LVS), and the 134 unit tests passed. The sign-off took 4801 s of wall time and 380.4
-CPU-minutes on 8 cores, and CI 80 min 11 s in all; the tone run alone took about 75 minutes, at 1.754 s of
-CPU a cycle. The project's budgets of CI time and of a whole-circuit cycle's cost are not met, and the top
-end of the model's loop-gain sweep is still a knife-edge; these three stay in `signoff/pending`, which CI
-prints. The CI run of commit 49d6ef1 before the re-centring, also alone on the machine, ended SIGNOFF PASS
-too, in 69 min 49 s with 405.1 CPU-minutes, the tone at 73.78 dB and 1.550 s a cycle; the run of commit
-558a533 before it ended SIGNOFF FAIL because its tone ran past the bench's 115 minutes on a machine that
-also ran `make tone-exact`.
+The table below is the sign-off of the CI run on a clean clone of commit b60638f (2026-12-24), with the
+re-centred loop (C1 of 13 pF, R_c1 and R_c2 of 8 and 10 segments), an empty HOME and nothing else running on
+the machine. Both configurations ended SIGNOFF PASS: every one of the 36 rows of `signoff/hoamod.toml` was
+met, among them the transistor `tone` at 72.74 dB, `sndr` 73.53 to 82.42 dB over the 30 model runs and
+`loop_stable` −1 dBFS at every corner, and the offset stretch row is met as well (−0.81 to 1.08 mV). Every
+planted fault was caught (the OTA1 Miller capacitor by `ota1_pm`, a DAC unit stack one device short in the
+layout by `loop_stable`, the synchroniser cleared on the clock by `logic_bench`, and the array's row link by
+LVS), and the 134 unit tests passed. The sign-off took 3859 s of wall time and 388.0 CPU-minutes on 8 cores,
+and CI 64 min 27 s in all; the tone run alone took about 61 minutes, at 1.408 s of CPU a cycle. The project's
+budgets of CI time and of a whole-circuit cycle's cost are not met, and the top end of the model's loop-gain
+sweep is still a knife-edge; these three stay in `signoff/pending`, which CI prints.
+
+Earlier CI runs of the same tree and of the first loop set, each alone on the machine: the same circuit and
+benches gave every figure of the table above again in 80 min 11 s and 380.4 CPU-minutes, with the tone at
+1.754 s a cycle, on a commit that did not land (2026-12-24); the first loop set (the transistor circuit of
+commit bbec2f0) ended SIGNOFF PASS in 69 min 49 s with 405.1 CPU-minutes, the tone at 73.78 dB and 1.550 s a
+cycle, on another commit that did not land (2026-12-23). The CPU time of a cycle moves by a quarter between
+runs of the same deck, so the tone's share of the CI time does too.
 
 "On the schematic" means the whole circuit or block as SPICE, with the DAC array extracted from its layout
 wherever it is simulated; the `model` rows are figures of the loop model fed by block runs of that run.
@@ -100,7 +103,7 @@ name their set.
 | `make dac-charge` at tt: the DAC's charge each period, fitted to the code and the units switching | 0.21187 % of a code step rms left with the harness's device bypass, 0.00006 % without | schematic, extracted array |
 
 The transistor tone at tt fell from 88.54 dB (CI run of commit 0d5a754, earlier circuit) to 73.78 dB in the
-CI run of commit 8810077, and gave 73.78 dB again in the CI run of commit 49d6ef1. The cause lies in the
+CI run of commit 8810077, and gave 73.78 dB again in the CI run of the first loop set (2026-12-23). The cause lies in the
 simulation, not the circuit: device bypass, which the
 whole-circuit harness took on to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge
 each period (`make dac-charge`), an error that enters at the loop's input and is not shaped. The same deck
@@ -111,24 +114,24 @@ bound of the circuit's (design failures, "Transistor tone at tt down to 73.78 dB
 
 The patch team budgets from the loop model, so it is held against the whole circuit on two figures. The
 locked one is the mean code at −0.5, 0 and +0.5 FS: the `dc` bench runs the whole circuit, then the model
-on the block runs of the same corner at the same input, and in the CI run of commit 91fff2b the two agreed
+on the block runs of the same corner at the same input, and in the CI run of commit b60638f the two agreed
 within −0.078 to 0.0761 %FS at every corner (row `model_agree`, limit ±0.5 %FS). The other is the tone at
 tt, −6 dBFS 1 kHz over the same 2560 codes:
 
 | Run | Loop set | SNDR 0.5 Hz to 10 kHz | Source |
 |---|---|---|---|
-| loop model on the tt block figures of the CI run of commit 91fff2b, without its noise | present | 84.82 dB | model |
+| loop model on the tt block figures of the CI run of commit b60638f, without its noise | present | 84.82 dB | model |
 | the same, with its comparator and input noise (81.81 dB over the 40960 codes of the `sndr` row) | present | 80.45 dB | model |
-| `tone` row of the CI run of commit 91fff2b, device bypass on | present | 72.74 dB | schematic, extracted array |
-| loop model on the tt block figures of the CI run of commit 49d6ef1, without its noise | first | 89.23 dB | model |
-| `make tone-exact`, device bypass off (commit 5a97c22) | first | 86.72 dB | schematic, extracted array |
-| `tone` row of the CI run of commit 49d6ef1, device bypass on | first | 73.78 dB | schematic, extracted array |
+| `tone` row of the CI run of commit b60638f, device bypass on | present | 72.74 dB | schematic, extracted array |
+| loop model on the tt block figures of the first-set CI run (2026-12-23), without its noise | first | 89.23 dB | model |
+| `make tone-exact`, device bypass off (2026-12-23, on a commit that did not land) | first | 86.72 dB | schematic, extracted array |
+| `tone` row of the first-set CI run (2026-12-23), device bypass on | first | 73.78 dB | schematic, extracted array |
 
 The transistor records are noise-free, so the noise-free model is the one to set beside them. With the
 first set the model stood 2.5 dB above the circuit without bypass. With the present set the tone without
 bypass has not been run: `make tone-exact` takes about two and a half hours of CPU and was stopped when the
 loop was re-centred. The model figures and the spectra come from `make datasheet` on the CI run of commit
-91fff2b, which prints them and draws the model and the transistor spectrum on one plot:
+b60638f, which prints them and draws the model and the transistor spectrum on one plot:
 
 ![Spectra at -6 dBFS](doc/spectrum.png)
 
@@ -237,8 +240,9 @@ charge term added to the first code, and counts every in-band bin but the tone a
 
 ### Cost of a whole-circuit cycle
 
-A whole-circuit cycle cost 1.754 s of CPU at tt in the tone run of the CI run of commit 91fff2b, against the
-0.6 s budgeted (1.550 s in the CI run of commit 49d6ef1 before the loop was re-centred, 1.820 s in the CI run
+A whole-circuit cycle cost 1.408 s of CPU at tt in the tone run of the CI run of commit b60638f, against the
+0.6 s budgeted (1.754 s in an earlier CI run of the same tree, 1.550 s in the first-set CI run before the loop
+was re-centred, 1.820 s in the CI run
 of commit 8810077, with the machine full, and 1.553 s in the CI run of commit 0d5a754, an earlier circuit). The same 40 µs scratch
 deck from PD release was run after each change, so the changes compare with each other. The design failures
 record each step under "Cycle cost, attempts".
@@ -250,16 +254,21 @@ record each step under "Cycle cost, attempts".
 | control logic under d_cosim in Icarus | 164 to 200 | 18,600 to 21,000 | no |
 | latches and device bypass | 121.3 | 11,221 | yes |
 | latches, bypass, breakpoints after rising edges only (DV early at ff_hot) | 142 against 167 on a busier machine | 9,635 against 11,221 | no |
+| re-centred loop, as it stands, five simulations on the machine | 152.8 | 11,774 | yes |
+| the same, sequencer flops' clock stopped by an ideal gate after DV (scratch) | 148.2 | 11,622 | no |
+| the same, no control logic: RST_INT, DV and DOUT from sources (scratch) | 91.2 | 11,485 | no |
+| the same, no control logic and no breakpoints (scratch) | 80.8 | 8,653 | no |
 
-The CPU time of a cycle depends on how busy the machine is. With eight simulations sharing the cores, the tone
+The last four rows ran side by side on 2026-12-24 and compare with each other only: the kit-cell logic holds
+40 % of a cycle at the same time points, whether its flops switch or not, so gating its clock saves little. The CPU time of a cycle depends on how busy the machine is. With eight simulations sharing the cores, the tone
 runs of `make tone-corners` cost 1.59 to 1.64 s a cycle at ss_cold and ff_hot. The 0.6 s budget is not met,
 and it is listed in `signoff/pending`. Every analog block stays transistors with the same loads, and the control
 logic stays its kit-cell netlist in every deck.
 
 The faster decks give the same mean codes, but not the same tone SNDR. With bypass and without it, the
 mean-code error at +0.5 FS and tt is 0.1808 and 0.1754 %FS. The tt tone gives 86.72 dB without bypass
-(`make tone-exact`, 3.26 s of CPU a cycle on a loaded machine) against 73.78 dB with it (CI runs of commits
-8810077 and 49d6ef1), because bypass leaves an unshaped error in the DAC's charge each period (`make dac-charge`). CI
+(`make tone-exact`, 3.26 s of CPU a cycle on a loaded machine) against 73.78 dB with it (CI run of commit
+8810077 and the first-set CI run), because bypass leaves an unshaped error in the DAC's charge each period (`make dac-charge`). CI
 keeps bypass, because the tone without it would not fit CI's time, so the `tone` row's figure is a lower
 bound of the circuit's. Between the CI runs of commits 0d5a754 and 8810077 the circuit changed as well
 (latches, drawn array, summer common mode, bias), so those runs differ by both:

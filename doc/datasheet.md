@@ -38,7 +38,7 @@ first integrator's charge change over that record added, is the mean input.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 91fff2b (2026-12-24), the first with the
+The figures below come from the CI run on a clean clone of commit b60638f (2026-12-24), with the
 re-centred loop (C1 of 13 pF, R_c1 and R_c2 of 8 and 10 segments), which ended SIGNOFF PASS on both
 configurations, unless a row names another run. "Schematic" means the circuit as SPICE with the
 DAC array extracted from its layout wherever it is simulated, and the `model` rows are figures of the loop
@@ -51,7 +51,7 @@ bypass, and has been run only with the first loop set (C1 of 10 pF) (design fail
 | Quantity | Typical | Range over corners and seeds | Source |
 |---|---|---|---|
 | SNDR, −6 dBFS 1 kHz, 0.5 Hz to 10 kHz | 81.81 dB | 73.53 to 82.42 dB (30 runs with mismatch) | model |
-| SNDR, same tone, noise-free transistors, 2560 codes | 72.74 dB with device bypass (CI) | first loop set: 86.72 dB without bypass (`make tone-exact`), 73.78 dB with it (CI run of 49d6ef1), 69.90 and 72.71 dB at ff_hot with it (outside CI) | schematic |
+| SNDR, same tone, noise-free transistors, 2560 codes | 72.74 dB with device bypass (CI) | first loop set: 86.72 dB without bypass (`make tone-exact`), 73.78 dB with it (first-set CI run, 2026-12-23), 69.90 and 72.71 dB at ff_hot with it (outside CI) | schematic |
 | SNDR, same record, model without its noise | 84.82 dB (`make datasheet`) | first loop set: 89.23 dB | model |
 | Largest stable tone | −1 dBFS | −1 dBFS at every corner without mismatch; −9 to −1 dBFS with mismatch | model |
 | Integrator swing, half-gain point in place | 1.47 V differential | 1.28 to 1.50 V | schematic |
@@ -115,8 +115,8 @@ The sign-off table of that run, row by row:
 ## Curves
 
 Every plot names the run whose records it was drawn from. `make datasheet RUN=folder LABEL=text` redraws them
-from a sign-off run folder with `scripts/datasheet.py`. These were drawn from the CI run of commit 91fff2b by
-`make datasheet RUN=... LABEL="CI run of commit 91fff2b"`, without a `make tone-exact` record, which has not
+from a sign-off run folder with `scripts/datasheet.py`. These were drawn from the CI run of commit b60638f by
+`make datasheet RUN=... LABEL="CI run of commit b60638f"`, without a `make tone-exact` record, which has not
 been made with the present loop set.
 
 ![Spectra at -6 dBFS](spectrum.png)
@@ -144,8 +144,8 @@ loop filter and DAC. The block figures come from the `model` bench, which simula
 and mismatch seed of the run, all on one die. In-band noise is a `.noise` estimate of the loop filter and
 DAC, because ngspice has no periodic noise analysis, and the transient runs are noise-free. On the same
 2560-code record at tt and without its noise, the model gave 89.23 dB against 86.72 dB on transistors without
-device bypass with the first loop set (`make datasheet` on the CI run of commit 49d6ef1, `make tone-exact` at
-commit 5a97c22); with the present set it gives 84.82 dB (`make datasheet` on the CI run of commit 91fff2b),
+device bypass with the first loop set (`make datasheet` on the first-set CI run and `make tone-exact`, both
+2026-12-23 on commits that did not land); with the present set it gives 84.82 dB (`make datasheet` on the CI run of commit b60638f),
 and the transistor tone without bypass has not been run.
 
 ## Open items

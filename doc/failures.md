@@ -188,6 +188,7 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Breakpoints after rising clock edges only: 142 s against 167 s with both edges, on the same loaded machine, with RST_INT released after 22 edges and DV raised after 38 at tt. At ff_hot, though, DV rose after 18 edges (`wakeup` at ff_hot, wakeup.dv_us 7.23), so a kit flip-flop flipped at a falling edge. Dropped: the breakpoints follow both edges again.
 - Without the breakpoint source the kit flip-flops flipped again (counter and DV pulses), with the trapezoidal rule, with Gear and with xmu of 0.1 and 0.3. Gear was also slower (95 s against 76 s on a deck without the control logic). The breakpoints stay.
 - A deck with no control logic at all, for this measurement only, cost 57 s with bypass, so the kit-cell logic and its breakpoints hold half of what is left.
+- Where the logic's half goes, measured again with the re-centred loop: the same 40 us deck and three scratch variants ran side by side at tt (`signoff sim -j 4 --corner tt --samples 0` on a scratch configuration, five simulations on the machine): as it stands 152.8 s and 11,774 time points; with the clock of the ten sequencer flops (synchroniser, counter, RST_INT, DV) stopped by an ideal gate once DV is high, leaving only the three DOUT flops clocked, 148.2 s and 11,622; with no control logic (RST_INT, DV and DOUT from sources) 91.2 s and 11,485; and with no control logic and no breakpoint source 80.8 s and 8,653. So the logic costs 40 % of a cycle at the same time points, in the evaluation of its devices at every time point whether they switch or not, and gating the sequencer's clock after DV, a candidate for the fourth attempt, would save about 3 %. It was not taken into the design.
 
 ### Wake-up figure lost on the extracted array
 - Seen: with the drawn array, `wakeup` stopped with "RHS ... @m.xdut.xdac.xunit0.xsink7 ... invalid", then, with copies driven from the units' inner nets, with a singular matrix.
@@ -220,11 +221,11 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Fix: the final level is the mean of the last 16 periods (`model.settling.final_level`). The same record then gives the DAC current settled at 6.25 us and `t_us` 14.65 us.
 - Run: `signoff sim signoff/hoamod.toml wakeup --corner ss_cold`, and `tests/test_settling.py`.
 
-### Tone without a figure in the CI run of commit 558a533
-- Seen: the `tone` row gave no value, because its ngspice run had not finished after the bench's 115 minutes. It had used 107 minutes of CPU, against about 67 in a run alone.
+### Tone without a figure in a CI run beside `make tone-exact`
+- Seen: in a CI run of the first loop set, on a commit that did not land (2026-12-23), the `tone` row gave no value, because its ngspice run had not finished after the bench's 115 minutes. It had used 107 minutes of CPU, against about 67 in a run alone.
 - Cause: the machine was shared. `make tone-exact`, a 2560-cycle run without bypass, ran beside CI for its first 79 minutes, with the sign-off's own runs already filling the eight cores, so the tone got less than a core of its own.
 - Fix: none in the circuit or the bench, and the time-out stays. Runs outside CI are no longer started while CI runs.
-- Run: the CI run of commit 49d6ef1, alone on the machine: the tone ended in about 67 minutes at 1.550 s of CPU a cycle, with 73.78 dB, and CI took 69 min 49 s.
+- Run: a CI run of the first loop set alone on the machine, on a later commit that did not land either (2026-12-23, the transistor circuit of commit bbec2f0): the tone ended in about 67 minutes at 1.550 s of CPU a cycle, with 73.78 dB, and CI took 69 min 49 s.
 
 ## Loop model
 
