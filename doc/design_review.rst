@@ -125,4 +125,4 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - The transistor tone at tt fell from 88.54 dB to 73.78 dB between two CI runs, with a flat in-band floor near −87 dBFS that the model at the same corner did not show.
      - major
      - cause found in the simulation, not the circuit: device bypass, added to the whole-circuit harness to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge each period, against 0.00006 % without it. CI keeps bypass because the tone without it does not fit CI's time; the tone row's figure is a lower bound of the circuit's, and ``make tone-exact`` runs the same deck without bypass
-     - ``make dac-charge`` (``bypass_residue_pct`` 0.21187, ``exact_residue_pct`` 6.18e-05); ``make tone-exact``: 86.72 dB at tt
+     - ``make dac-charge`` (``bypass_residue_pct`` 0.21187, ``exact_residue_pct`` 6.18e-05); ``make tone-exact``: 86.72 dB at tt with the first loop set, 86.76 dB with the present set at commit b60638f

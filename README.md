@@ -87,7 +87,7 @@ wherever it is simulated; the `model` rows are figures of the loop model fed by 
 ### Runs outside CI
 
 The transistor runs in this table were made with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14
-segments), before the loop was re-centred, and have not been repeated with the present set; the model runs
+segments), before the loop was re-centred, and have not been repeated with the present set, except `make tone-exact`; the model runs
 name their set.
 
 | Run | Figures | Source |
@@ -99,7 +99,8 @@ name their set.
 | `make crossings` | every row met at both crossings (`doc/crossings.md`) | schematic |
 | `scripts/loop_sweep.py sweep` and `overload` | loop gain 0.7 to 1.6 times nominal, overload (`doc/loop_model.md`); with `--swing 1.29`, the swing measured at ss_cold, the present set gives 73.5 to 77.5 dB and −1 dBFS from 0.7 to 1.6 times at seed 1, the first set (`--coefficients first`) 77 dB and −1 dBFS from 0.8 to 1.5 times only | model |
 | `scripts/loop_sweep.py search` and `segments`, swing 1.29 V | both coefficients from 0.6 to 1.2 times the first set's at C1 of 10 and 13 pF: the first set holds 1 of 6 end cases (scales 0.7 and 1.6, seeds 1 to 3), the best whole-segment sets at 13 pF, the present one among them, hold 5 of 6, none all six (`doc/loop_model.md`) | model |
-| `make tone-exact`: the tt tone with device bypass off | 86.72 dB, x1 at 0.232 V, 3.26 s of CPU a cycle | schematic, extracted array |
+| `make tone-exact`: the tt tone with device bypass off, present set, at commit b60638f | 86.76 dB, x1 at 0.170 V, 1.574 s of CPU a cycle | schematic, extracted array |
+| `make tone-exact` with the first set (2026-12-23) | 86.72 dB, x1 at 0.232 V, 3.26 s of CPU a cycle on a loaded machine | schematic, extracted array |
 | `make dac-charge` at tt: the DAC's charge each period, fitted to the code and the units switching | 0.21187 % of a code step rms left with the harness's device bypass, 0.00006 % without | schematic, extracted array |
 
 The transistor tone at tt fell from 88.54 dB (CI run of commit 0d5a754, earlier circuit) to 73.78 dB in the
@@ -107,7 +108,7 @@ CI run of commit 8810077, and gave 73.78 dB again in the CI run of the first loo
 simulation, not the circuit: device bypass, which the
 whole-circuit harness took on to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge
 each period (`make dac-charge`), an error that enters at the loop's input and is not shaped. The same deck
-without bypass gives 86.72 dB (`make tone-exact`). CI keeps bypass, so the `tone` row's figure is a lower
+without bypass gives 86.76 dB with the present set and 86.72 dB with the first (`make tone-exact`). CI keeps bypass, so the `tone` row's figure is a lower
 bound of the circuit's (design failures, "Transistor tone at tt down to 73.78 dB").
 
 ### Model against transistors
@@ -123,15 +124,17 @@ tt, −6 dBFS 1 kHz over the same 2560 codes:
 | loop model on the tt block figures of the CI run of commit b60638f, without its noise | present | 84.82 dB | model |
 | the same, with its comparator and input noise (81.81 dB over the 40960 codes of the `sndr` row) | present | 80.45 dB | model |
 | `tone` row of the CI run of commit b60638f, device bypass on | present | 72.74 dB | schematic, extracted array |
+| `make tone-exact` at commit b60638f, device bypass off | present | 86.76 dB | schematic, extracted array |
 | loop model on the tt block figures of the first-set CI run (2026-12-23), without its noise | first | 89.23 dB | model |
 | `make tone-exact`, device bypass off (2026-12-23, on a commit that did not land) | first | 86.72 dB | schematic, extracted array |
 | `tone` row of the first-set CI run (2026-12-23), device bypass on | first | 73.78 dB | schematic, extracted array |
 
 The transistor records are noise-free, so the noise-free model is the one to set beside them. With the
-first set the model stood 2.5 dB above the circuit without bypass. With the present set the tone without
-bypass has not been run: `make tone-exact` takes about two and a half hours of CPU and was stopped when the
-loop was re-centred. The model figures and the spectra come from `make datasheet` on the CI run of commit
-b60638f, which prints them and draws the model and the transistor spectrum on one plot:
+first set the model stood 2.5 dB above the circuit without bypass; with the present set it stands 1.9 dB
+below it (84.82 against 86.76 dB), so the model's in-band error on this record is within 2.5 dB either way.
+The model figures and the spectra come from `make datasheet` on the CI run of commit b60638f with the record
+of `make tone-exact` at the same commit, which prints them and draws the model and both transistor spectra on
+one plot:
 
 ![Spectra at -6 dBFS](doc/spectrum.png)
 

@@ -45,13 +45,13 @@ DAC array extracted from its layout wherever it is simulated, and the `model` ro
 model fed by that run's block runs at each corner and seed, with the block runs of one seed on one die. The
 transistor tone of CI runs with device bypass, which leaves an error in the DAC's charge that the loop does
 not shape, so its figure is a lower bound of the circuit's; `make tone-exact` runs the same deck without
-bypass, and has been run only with the first loop set (C1 of 10 pF) (design failures, "Transistor tone at tt down to 73.78 dB"). The unit sigma of the array alone
+bypass, and gives 86.76 dB at tt with the present set (design failures, "Transistor tone at tt down to 73.78 dB"). The unit sigma of the array alone
 (`signoff/dac_array.toml`) passed with DRC and LVS clean.
 
 | Quantity | Typical | Range over corners and seeds | Source |
 |---|---|---|---|
 | SNDR, −6 dBFS 1 kHz, 0.5 Hz to 10 kHz | 81.81 dB | 73.53 to 82.42 dB (30 runs with mismatch) | model |
-| SNDR, same tone, noise-free transistors, 2560 codes | 72.74 dB with device bypass (CI) | first loop set: 86.72 dB without bypass (`make tone-exact`), 73.78 dB with it (first-set CI run, 2026-12-23), 69.90 and 72.71 dB at ff_hot with it (outside CI) | schematic |
+| SNDR, same tone, noise-free transistors, 2560 codes | 72.74 dB with device bypass (CI); 86.76 dB without it (`make tone-exact` at commit b60638f) | first loop set: 86.72 dB without bypass (`make tone-exact`), 73.78 dB with it (first-set CI run, 2026-12-23), 69.90 and 72.71 dB at ff_hot with it (outside CI) | schematic |
 | SNDR, same record, model without its noise | 84.82 dB (`make datasheet`) | first loop set: 89.23 dB | model |
 | Largest stable tone | −1 dBFS | −1 dBFS at every corner without mismatch; −9 to −1 dBFS with mismatch | model |
 | Integrator swing, half-gain point in place | 1.47 V differential | 1.28 to 1.50 V | schematic |
@@ -116,13 +116,13 @@ The sign-off table of that run, row by row:
 
 Every plot names the run whose records it was drawn from. `make datasheet RUN=folder LABEL=text` redraws them
 from a sign-off run folder with `scripts/datasheet.py`. These were drawn from the CI run of commit b60638f by
-`make datasheet RUN=... LABEL="CI run of commit b60638f"`, without a `make tone-exact` record, which has not
-been made with the present loop set.
+`make datasheet RUN=... LABEL="CI run of commit b60638f" EXACT=... EXACT_LABEL="make tone-exact at commit
+b60638f"`, with the record of `make tone-exact` made at the same commit.
 
 ![Spectra at -6 dBFS](spectrum.png)
 
 The transistor spectrum is the `tone` record of that CI run: the whole circuit at tt, noise-free, with the DAC
-array extracted and device bypass on. The model spectrum uses the block figures of the `model` bench at tt
+array extracted and device bypass on; the third is the same deck without bypass from `make tone-exact`. The model spectrum uses the block figures of the `model` bench at tt
 without mismatch, with its comparator and input noise, which the transistor record does not have; the legend
 also gives the model's SNDR on the same record without that noise.
 
@@ -145,8 +145,8 @@ and mismatch seed of the run, all on one die. In-band noise is a `.noise` estima
 DAC, because ngspice has no periodic noise analysis, and the transient runs are noise-free. On the same
 2560-code record at tt and without its noise, the model gave 89.23 dB against 86.72 dB on transistors without
 device bypass with the first loop set (`make datasheet` on the first-set CI run and `make tone-exact`, both
-2026-12-23 on commits that did not land); with the present set it gives 84.82 dB (`make datasheet` on the CI run of commit b60638f),
-and the transistor tone without bypass has not been run.
+2026-12-23 on commits that did not land); with the present set it gives 84.82 dB against 86.76 dB (`make datasheet` on the CI run of commit b60638f,
+`make tone-exact` at the same commit).
 
 ## Open items
 

@@ -276,5 +276,5 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Seen: the CI run of commit 8810077 gave 73.78 dB at tt, against 88.54 dB in the CI run of commit 0d5a754 and 81.5 dB from the model at tt with its noise. x1 peaked at 0.22 V. The in-band bins of the record lie flat near −87 dBFS from 3 to 10 kHz, where the model's shaped floor lies 10 to 30 dB lower, so an error entered at the loop's input unshaped.
 - Cause: device bypass, which entered the whole-circuit harness between the two runs to cut the cycle cost (design failures, "Cycle cost, attempts"). A bypassed device keeps its last current while its terminals move within the tolerances, and in the DAC that leaves an error in the charge of each period. The `dac_charge` bench drives the bias block, the seven DAC drivers and the extracted array, into held virtual grounds, with 1200 codes of the model's −6 dBFS tone, and fits the charge of each period to the code and to the units switching up and down. With the harness's options the fit leaves 0.212 % of a code step rms; with bypass off it leaves 0.00006 %. Referred to the input and spread over the band as white error, 0.212 % of a code step limits a −6 dBFS tone to about 76 dB. The switching itself acts as a delay of about 1.7 ns (−7.68 fC for each unit up, +7.67 fC for each unit down, with bypass off), which is linear and part of the loop's delay. In scratch decks, bypass with the default vntol and abstol left about as much error as with the harness's.
 - Fix: CI keeps device bypass, because the tone without it would take about 100 minutes and CI would not fit its limit; the `tone` row's figure is therefore held down by the simulator and sits well above its 68 dB. `make tone-exact` runs the same deck with bypass off outside CI.
-- Run: `make tone-exact`, the same tone deck with bypass off: 86.72 dB at tt, x1 peaking at 0.232 V, 3.26 s of CPU a cycle on a loaded machine. `make dac-charge` (`bypass_residue_pct` 0.21187, `exact_residue_pct` 6.18e-05 at tt); scratch copies of its deck with bypass and the default tolerances, and with a later `.options bypass=0` line after the harness's, which gave the figures of bypass off exactly, so a later line overrides the harness.
+- Run: `make tone-exact`, the same tone deck with bypass off: 86.72 dB at tt, x1 peaking at 0.232 V, 3.26 s of CPU a cycle on a loaded machine. With the re-centred loop, `make tone-exact` at commit b60638f gave 86.76 dB, x1 peaking at 0.170 V, 1.574 s of CPU a cycle, against 72.74 dB with bypass in the CI run of that commit. `make dac-charge` (`bypass_residue_pct` 0.21187, `exact_residue_pct` 6.18e-05 at tt); scratch copies of its deck with bypass and the default tolerances, and with a later `.options bypass=0` line after the harness's, which gave the figures of bypass off exactly, so a later line overrides the harness.
 
