@@ -66,6 +66,11 @@ def searched_figures(k1, k2, c1_f, swing_v):
                          first_rc2 / (k2 * grow))
 
 
+def case_cell(sndr, msa, peak):
+    """One table cell: SNDR / MSA (none where no tone of the scan holds) / larger integrator peak."""
+    return f"{sndr:.1f} / {msa:.0f} / {peak:.2f}" if math.isfinite(msa) else f"{sndr:.1f} / none / {peak:.2f}"
+
+
 def search_point(point):
     k1, k2, c1_f, swing_v, seed = point
     figures = searched_figures(k1, k2, c1_f, swing_v)
@@ -94,8 +99,7 @@ def search_table(seed, swing_v, workers):
     print("|---|---|---|" + "---|" * len(SEARCH_SCALES) + "---|")
     covering = 0
     for k1, k2, c1_f, ends in results:
-        cells = " | ".join(f"{sndr:.1f} / {msa:.0f} / {peak:.2f}" if math.isfinite(msa) else f"{sndr:.1f} / none / {peak:.2f}"
-                           for sndr, msa, peak in ends)
+        cells = " | ".join(case_cell(*end) for end in ends)
         covers = all(sndr >= SNDR_LIMIT_DB and msa >= MSA_LIMIT_DBFS for sndr, msa, _ in ends)
         covering += covers
         print(f"| {c1_f * 1e12:.0f} | {k1:.1f} | {k2:.1f} | {cells} | {'yes' if covers else 'no'} |")
@@ -134,8 +138,7 @@ def segments_table(c1_pf, rc1_list, rc2_list, seeds, scales, swing_v, workers):
     for (_, n1, n2, _, seed, scale), sndr, msa, peak in results:
         rows.setdefault((n1, n2, seed), []).append((sndr, msa, peak))
     for (n1, n2, seed), cases in rows.items():
-        cells = " | ".join(f"{sndr:.1f} / {msa:.0f} / {peak:.2f}" if math.isfinite(msa)
-                           else f"{sndr:.1f} / none / {peak:.2f}" for sndr, msa, peak in cases)
+        cells = " | ".join(case_cell(*case) for case in cases)
         held = sum(sndr >= SNDR_LIMIT_DB and msa >= MSA_LIMIT_DBFS for sndr, msa, _ in cases)
         print(f"| {n1} | {n2} | {seed} | {cells} | {held} of {len(cases)} |")
     print()
