@@ -20,16 +20,18 @@ $(CTRL)/hoamod_ctrl.spice: $(CTRL)/hoamod_ctrl.json scripts/netlist_spice.py
 
 # RUNS OUTSIDE CI
 # The tone at the two extreme corners and an 800-code offset record at ss_cold, two mismatch seeds each,
-# the fewest that signoff draws. A 2560-code record costs about 40 minutes, so CI runs the tone at typical only.
+# the fewest that signoff draws. A 2560-code record costs about an hour of CPU, so CI runs the tone at typical only.
 .PHONY: tone-corners tone-exact dac-charge offset-long overload
 tone-corners: all
 	signoff sim -j 4 --out build/signoff/tone_corners sweeps/tone_corners.toml tone
 
-# The tt tone with device bypass off, about 100 minutes of CPU time (see the design failures).
+# The tt tone on the whole macro from PD release, DOUT from the kit-cell control logic, as a reference for
+# the tone row's modulator deck. About 80 minutes of CPU time.
 tone-exact: all
 	signoff sim --out build/signoff/tone_exact sweeps/tone_corners.toml tone_exact
 
-# The DAC's charge each period at tt, with the harness's device bypass and without it, about 11 minutes.
+# The DAC's charge each period at tt with the long records' solver, with loose vntol and abstol, and with
+# device bypass as well, about 20 minutes.
 dac-charge: all
 	signoff sim --out build/signoff/dac_charge sweeps/tone_corners.toml dac_charge
 

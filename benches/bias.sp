@@ -24,11 +24,11 @@ vhold_n ion 0 {vref}
 
 * CURRENT LOADS
 vload_ib1 ib1 ib1_diode 0
-xload_ib1 ib1_diode ib1_diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xload_ib1 ib1_diode ib1_diode 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
 vload_ib2 ib2 ib2_diode 0
-xload_ib2 ib2_diode ib2_diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xload_ib2 ib2_diode ib2_diode 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
 vload_ibs ibs ibs_diode 0
-xload_ibs ibs_diode ibs_diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xload_ibs ibs_diode ibs_diode 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
 vload_ilad ilad ilad_top 0
 xload_ilad ilad_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=259
 
@@ -42,9 +42,9 @@ vinject loop_amp loop_core dc 0 ac 1
 xdac_ac vdd_ac 0 iop_ac ion_ac vdd_ac 0 vdd_ac 0 vdd_ac 0 vdd_ac 0 0 vdd_ac 0 vdd_ac 0 vdd_ac vg_ac vcasn_ac vbp_ac vcasp_ac dac_array
 vhold_p_ac iop_ac 0 {vref}
 vhold_n_ac ion_ac 0 {vref}
-xload_ib1_ac ib1_ac ib1_ac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_ib2_ac ib2_ac ib2_ac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_ibs_ac ibs_ac ibs_ac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xload_ib1_ac ib1_ac ib1_ac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
+xload_ib2_ac ib2_ac ib2_ac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
+xload_ibs_ac ibs_ac ibs_ac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
 xload_ilad_ac ilad_ac 0 0 sky130_fd_pr__res_high_po w=1.41 l=259
 
 .control

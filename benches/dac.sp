@@ -8,9 +8,9 @@ vpd pd 0 0
 
 * BIAS BLOCK
 xbias vdd 0 vref pd vg vcasn vbp vcasp ib1 ib2 ibs ilad bias
-xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
+xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
+xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the OTA bias diode
 xload_ilad ilad 0 0 sky130_fd_pr__res_high_po w=1.41 l=259
 
 * STEERING CODE, ALL UNITS TO ION

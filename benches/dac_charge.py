@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Command bench `dac_charge`: the charge that the DAC returns each period, with and without device bypass.
+"""Command bench `dac_charge`: the charge that the DAC returns each period under three solver settings.
 
 The seven drivers and the extracted array take 1200 codes of the loop model's -6 dBFS tone. The charge of
 each period, from one falling clock edge to the next, is fitted to the code and to the number of units
-that switch up and down at its start. What the fit leaves is printed as a share of one code step, once with
-the whole-circuit harness's solver options and once with device bypass off.
+that switch up and down at its start. What the fit leaves is printed as a share of one code step for the
+long records' solver, for the same with vntol and abstol ten times their defaults, and for those with
+device bypass as well, which the whole-circuit harness once used.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,7 +29,8 @@ CODES = 1200
 SETTLE = 200   # model codes left out before the record
 SKIP = 20   # periods left out while the bias settles
 SEED = 1
-SOLVERS = {"bypass": "", "exact": ".options bypass=0\n"}
+SOLVERS = {"exact": "", "tolerances": ".options vntol=1e-5 abstol=1e-11\n",
+           "bypass": ".options vntol=1e-5 abstol=1e-11 bypass=1\n"}
 
 
 def model_codes():
@@ -72,6 +75,13 @@ def fit(codes, charges):
             "residue_pct": 100 * residue.std() / abs(step)}
 
 
+def transient_seconds(log):
+    match = re.search(r"Transient analysis time = ([0-9.eE+-]+)", log.read_text())
+    if not match:
+        raise RecordError(f"{log}: no transient analysis time")
+    return float(match[1])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -80,7 +90,8 @@ def main():
         (folder / "codes.spice").write_text(codes_text(codes, vdd))
         for name, options in SOLVERS.items():
             (folder / "solver.spice").write_text(options)
-            run(compose(ROOT / "benches" / "dac_charge.sp"), folder, f"dac_charge_{name}")
+            log = run(compose(ROOT / "benches" / "dac_charge.sp"), folder, f"dac_charge_{name}")
+            print(f"{name}_cpu_s = {transient_seconds(log):.1f}", flush=True)
             time, waves = read_record(folder / "charge.txt", ("ip", "in"))
             charges = period_charges(time, waves["ip"] - waves["in"], len(codes))
             for key, value in fit(codes, charges).items():

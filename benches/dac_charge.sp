@@ -1,6 +1,7 @@
 HOAMOD DAC charge each period: bias block, seven drivers and the array into held virtual grounds
 * The bench writes codes.spice (each driver's IN and INB, moving 3 ns after the rising clock edge as the
-* comparators' SR latches do) and solver.spice (nothing, or device bypass off).
+* comparators' SR latches do) and solver.spice (nothing, or the device bypass and loose tolerances that
+* the whole-circuit harness once used).
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -38,10 +39,8 @@ vhold_p iop 0 {vref}
 vhold_n ion 0 {vref}
 
 * SOLVER
-* The whole-circuit harness's breakpoints and options, so that the charge is taken as the tone takes it.
-vbreak breakpoints 0 pulse(0 1 {2u + 0.3n} 0.3n 0.3n 1n 195.3125n)
-rbreak breakpoints 0 1k
-.options klu vntol=1e-5 abstol=1e-11 bypass=1
+* The long records' solver, so that the charge is taken as the tone takes it.
+.options klu
 .include solver.spice
 
 .control

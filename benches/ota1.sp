@@ -12,11 +12,19 @@ vpd pdsrc 0 {pdlevel*vdd}
 rpd pdsrc pd 100
 vrst rst 0 0
 
-* BIAS CURRENT
-iref pbias 0 10u
-xmref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias block mirror stand-in
-xmmirror ib pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xmref
-cwire_ib ib 0 0.2p $ bias route
+* BIAS BLOCK
+* OTA1 takes ib1 from the bias block as in the circuit, so its current follows VREF over R_b at every corner.
+* The DAC array at a fixed code with held virtual grounds is the gate-line load of the bias amplifier, the
+* ladder output feeds the real ladder, and ib2 and ibs feed copies of the bias diode of ota2 and ota_sum.
+* The bias block's cell carries the route capacitance of each output.
+xbias vdd 0 vcm pd vg vcasn vbp vcasp ib1 ib2 ibs ilad bias
+vib ib1 ib 0 $ senses the bias current of OTA1
+xdac vdd 0 iop ion vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vg vcasn vbp vcasp dac_array
+vhold_p iop 0 {vref}
+vhold_n ion 0 {vref}
+xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the ota2 bias diode
+xload_ibs ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the ota_sum bias diode
+xladder 0 ilad lad0 lad1 lad2 lad3 lad4 lad5 lad6 ladder
 
 * INPUT SOURCE
 vinp srcp 0 dc {vref} ac {noiseac}
@@ -62,10 +70,12 @@ icm 0 xint.xota.cmsense dc 0 ac {jinj}
 
 .control
 set num_threads=1
-save vgp vgn x1p x1n xint.xota.cmsense xint.xota.tail i(vota) i(vcamp) i(vsamp)
+save vgp vgn x1p x1n xint.xota.cmsense xint.xota.tail i(vota) i(vcamp) i(vsamp) i(vib)
 
 * OPERATING POINT
 op
+let ibias = 1e6*i(vib)
+echo "ibias_ua = $&ibias"
 let tail_margin = 1000*(v(xint.xota.tail) - @m.xint.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
 let idd = -1e6*i(vota)
 let out_cm = (v(x1p) + v(x1n))/2

@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.codes import (  # noqa: E402
-    RecordError, code_spread, code_volts, codes_from_waves, read_echoed, read_record, sample)
+    BITS, THERMOMETER, RecordError, code_spread, code_volts, codes_from_thermometer, codes_from_waves,
+    read_echoed, read_record, sample)
 from model.settling import (  # noqa: E402
     final_level, first_rise, period_means, period_peaks, recovery_cycles, settle_time, wake_time)
 from model.spectrum import in_band_sndr, input_estimate, volt_samples  # noqa: E402
@@ -20,7 +21,10 @@ from model.spectrum import in_band_sndr, input_estimate, volt_samples  # noqa: E
 CLOCK_HZ = 2.56e6
 PERIOD = 1 / CLOCK_HZ
 FULL_SCALE_PP = 1.6
-STATES = ("dout2", "dout1", "dout0", "x1p", "x1n", "x2p", "x2n")
+LOOP_STATES = ("x1p", "x1n", "x2p", "x2n")
+# Records of the whole macro hold DOUT; those of the modulator without its control logic hold the
+# thermometer outputs of the retiming latches.
+READERS = {"dout": (BITS, codes_from_waves), "thermometer": (THERMOMETER, codes_from_thermometer)}
 
 
 def run_folder():
@@ -34,11 +38,16 @@ def corner_vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+def read_codes(arguments):
+    bits, reader = READERS[arguments.bits]
+    time, waves = read_record(run_folder() / arguments.record, bits + LOOP_STATES)
+    return time, waves, reader(time, waves, corner_vdd(), arguments.first_edge, PERIOD, arguments.count)
+
+
 def record_codes(arguments):
     """Codes of the record, INT1's charge change over their DAC periods in volt-samples, and the
     peaks of x1 and x2 over the record."""
-    time, waves = read_record(run_folder() / arguments.record, STATES)
-    codes = codes_from_waves(time, waves, corner_vdd(), arguments.first_edge, PERIOD, arguments.count)
+    time, waves, codes = read_codes(arguments)
 
     # DOUT read after rising edge n holds the code that the DAC returned from edge n - 1/2 to n + 1/2
     ends = arguments.first_edge + np.array([-0.5, arguments.count - 0.5]) * PERIOD
@@ -115,13 +124,32 @@ def wakeup(arguments):
     print(f"dv_us = {1e6 * data_valid:.3f}")
     print(f"dac_settle_us = {1e6 * settled:.3f}")
     print(f"idac_final_ua = {1e6 * final:.4f}")
+    if arguments.codes:
+        dout_check(arguments.codes, start + data_valid, start + PERIOD / 2)
+
+
+def dout_check(record, data_valid, first_edge):
+    """Cycles after DV whose DOUT differs from the count of the thermometer outputs that it encodes.
+
+    DOUT sampled half a period after rising edge n and the thermometer a quarter period after the same
+    edge hold the same decision (model.codes).
+    """
+    time, waves = read_record(run_folder() / record, BITS + THERMOMETER)
+    first = int(np.ceil((data_valid - first_edge) / PERIOD))
+    count = int(np.floor((time[-1] - first_edge) / PERIOD - 0.5)) - first
+    if count < 16:
+        raise RecordError(f"{record}: {count} cycles after DV, too few to compare DOUT")
+    start = first_edge + first * PERIOD
+    dout = codes_from_waves(time, waves, corner_vdd(), start, PERIOD, count)
+    thermometer = codes_from_thermometer(time, waves, corner_vdd(), start, PERIOD, count)
+    print(f"dout_errors = {int(np.count_nonzero(dout != thermometer))}")
+    print(f"dout_cycles = {count}")
 
 
 def overload(arguments):
     """Recovery after the overload: cycles until x1 and x2 stay within 1.25 times their own peaks over the
     last 384 codes of the tone that follows."""
-    time, waves = read_record(run_folder() / arguments.record, STATES)
-    codes = codes_from_waves(time, waves, corner_vdd(), arguments.first_edge, PERIOD, arguments.count)
+    time, waves, codes = read_codes(arguments)
     peaks = [period_peaks(time, waves[f"{name}p"] - waves[f"{name}n"], arguments.first_edge, PERIOD,
                           arguments.count) for name in ("x1", "x2")]
     end = arguments.overload_codes
@@ -136,10 +164,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figure", choices=["tone", "offset", "wakeup", "overload"])
     parser.add_argument("--record", default="record.txt")
+    parser.add_argument("--bits", choices=sorted(READERS), default="dout", help="what the record holds the codes as")
     parser.add_argument("--first-edge", type=float, help="first rising CLK edge of the record, s")
     parser.add_argument("--count", type=int, help="codes in the record")
     parser.add_argument("--tone-hz", type=float, default=1e3)
     parser.add_argument("--pd-fall", type=float, help="time of PD falling, s")
+    parser.add_argument("--codes", help="record of DOUT and the thermometer outputs, compared after DV")
     parser.add_argument("--overload-codes", type=int, help="codes of the record under overload")
     arguments = parser.parse_args()
     actions = {"tone": tone, "offset": offset, "wakeup": wakeup, "overload": overload}

@@ -5,32 +5,29 @@
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
 vota vdda 0 {vdd}
-vreference reference 0 {vref}
+vreference vref_source 0 {vref}
+rreference vref_source reference 1k
 vload vl 0 {vref}
 vpd pdsrc 0 {pdlevel*vdd}
 rpd pdsrc pd 100
 
-* LADDER CENTRE AS VCM
-* The bias block forces VREF across R_b and mirrors 16 uA into the ladder, so the bench does the same
-* with a copy of R_b. ladder_scale moves that current to show that the output follows the centre tap.
-vsense reference rb0 0
-xrb0 rb0 rb1 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb1 rb1 rb2 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb2 rb2 rb3 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb3 rb3 rb4 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb4 rb4 rb5 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb5 rb5 rb6 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb6 rb6 rb7 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb7 rb7 0 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-fladder vdd feed vsense {0.888889*ladder_scale}
-xladder_feed itop 0 feed vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ output device of the bias block's ladder mirror
+* BIAS BLOCK AND LADDER
+* The summer takes ibs from the bias block as in the circuit, so its current follows VREF over R_b at every
+* corner, and its common mode from the centre tap of the real ladder, which the bias block's ladder output
+* feeds. fscale adds ladder_scale - 1 times that current to show that the output follows the centre tap.
+* The DAC array at a fixed code with held virtual grounds is the gate-line load of the bias amplifier, and
+* ib1 and ib2 feed copies of the bias diode of ota1 and ota2. The bias block's cell carries the route
+* capacitance of each output.
+xbias vdd 0 reference pd vg vcasn vbp vcasp ib1 ib2 ibs ilad bias
+vib ibs ib 0 $ senses the bias current of ota_sum
+xdac vdd 0 iop ion vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vg vcasn vbp vcasp dac_array
+vhold_p iop 0 {vref}
+vhold_n ion 0 {vref}
+xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the ota1 bias diode
+xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the ota2 bias diode
+vladder ilad itop 0 $ senses the ladder current
+fscale 0 itop vladder {ladder_scale - 1}
 xladder 0 itop tap0 tap1 tap2 vcm tap4 tap5 tap6 ladder
-
-* BIAS CURRENT
-iref pbias 0 10u
-xmref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias block mirror stand-in
-xmmirror ib pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xmref
-cwire_ib ib 0 0.2p $ bias route
 
 * INPUT AND INTEGRATOR SOURCES
 vu_p usrcp 0 {vref}
@@ -77,10 +74,14 @@ icm 0 xsum.xota.cmsense dc 0 ac {jinj}
 
 .control
 set num_threads=1
-save vcm xsum.rfp1 xsum.rfn1 xsum.sump xsum.sumn yp yn xsum.xota.cmsense xsum.xota.tail i(vota) i(vfamp) i(vsamp)
+save vcm xsum.rfp1 xsum.rfn1 xsum.sump xsum.sumn yp yn xsum.xota.cmsense xsum.xota.tail i(vota) i(vfamp) i(vsamp) i(vib) i(vladder)
 
 * OPERATING POINT
 op
+let ibias = 1e6*i(vib)
+let iladder = 1e6*i(vladder)
+echo "ibias_ua = $&ibias"
+echo "ilad_ua = $&iladder"
 let tail_margin = 1000*(v(xsum.xota.tail) - @m.xsum.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
 let idd = -1e6*i(vota)
 let out_cm = (v(yp) + v(yn))/2

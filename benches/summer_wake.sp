@@ -1,35 +1,30 @@
 * Summer wake-up from VSS with its inputs ramping after power-down release
 
-* SUPPLIES
+* SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
 vota vdda 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source reference 1k
 
 * POWER DOWN
-* PD falls at 1 us, the bias current follows within 1 us, and the inputs ramp from VSS to the
-* common mode over the next 2 us.
+* PD falls at 1 us and the bias block starts from power-down as in the circuit. The inputs ramp from VSS
+* to the common mode over the next 2 us.
 vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rpd pdsrc pd 100
 
-* BIAS CURRENT
-iref pbias 0 pwl(0 0 1u 0 2u 10u)
-xmref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias block mirror stand-in
-xmmirror ib pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to xmref
-cwire_ib ib 0 0.2p $ bias route
-
-* LADDER CENTRE AS VCM
-* The ladder current follows the bias ramp, built as in the bias block from VREF across a copy of R_b.
-vreference reference 0 pwl(0 0 1u 0 2u {vref})
-vsense reference rb0 0
-xrb0 rb0 rb1 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb1 rb1 rb2 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb2 rb2 rb3 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb3 rb3 rb4 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb4 rb4 rb5 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb5 rb5 rb6 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb6 rb6 rb7 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-xrb7 rb7 0 0 sky130_fd_pr__res_high_po w=1.41 l=25.93 $ R_in unit segment, 6.25 kOhm
-fladder vdd feed vsense 0.888889
-xladder_feed itop 0 feed vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ output device of the bias block's ladder mirror
+* BIAS BLOCK AND LADDER
+* The summer takes ibs from the bias block, and its common mode from the centre tap of the real ladder, which
+* the bias block's ladder output feeds, so both follow the start-up of the bias block. The DAC array at a
+* fixed code with held virtual grounds is the gate-line load of the bias amplifier, and ib1 and ib2 feed
+* copies of the bias diode of ota1 and ota2. The bias block's cell carries the route capacitance of each output.
+xbias vdd 0 reference pd vg vcasn vbp vcasp ib1 ib2 ibs ilad bias
+vib ibs ib 0 $ senses the bias current of ota_sum
+xdac vdd 0 iop ion vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vg vcasn vbp vcasp dac_array
+vhold_p iop 0 {vref}
+vhold_n ion 0 {vref}
+xload_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the ota1 bias diode
+xload_ib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of the ota2 bias diode
+vladder ilad itop 0 $ senses the ladder current
 xladder 0 itop tap0 tap1 tap2 vcm tap4 tap5 tap6 ladder
 
 * INPUT AND INTEGRATOR SOURCES
@@ -57,7 +52,7 @@ cloadn yn 0 0.5p $ 7 x 2 x 4 um2 of comparator gate
 
 .control
 set num_threads=1
-save vcm yp yn inp inn xsum.sump xsum.sumn i(vota)
+save vcm yp yn inp inn xsum.sump xsum.sumn i(vota) i(vib) i(vladder)
 tran 5n 20u 0 5n
 let ycm = (v(yp) + v(yn))/2
 let ydiff = v(yp) - v(yn)
@@ -73,11 +68,15 @@ meas tran u_before find udiff at=11.9u
 meas tran u_after find udiff at=19.9u
 meas tran idd_end find i(vota) at=19.9u
 meas tran idd_pd avg i(vota) from=0.5u to=0.95u
+meas tran ibias_end find i(vib) at=11.9u
+meas tran ilad_end find i(vladder) at=11.9u
 let wake = (t_ycm - 1u)*1e6
 let gain_err = 100*((y_after - y_before)/(0.5*(u_after - u_before)) - 1)
 let idd = -1e6*idd_end
 let cm_err = 1000*(ycm_settled - vcm_settled)
 let idd_pd_na = -1e9*idd_pd
+let ibias = 1e6*ibias_end
+let iladder = 1e6*ilad_end
 echo "ycm_start_v = $&ycm_start"
 echo "ycm_v = $&ycm_end"
 echo "ycm_wake_us = $&wake"
@@ -85,5 +84,7 @@ echo "cm_err_mv = $&cm_err"
 echo "ydiff_gain_err_pct = $&gain_err"
 echo "idd_ua = $&idd"
 echo "idd_pd_na = $&idd_pd_na"
+echo "ibias_ua = $&ibias"
+echo "ilad_ua = $&iladder"
 .endc
 .end

@@ -1,11 +1,29 @@
-HOAMOD -6 dBFS 1 kHz tone, 2560 coherent codes after DV, without device bypass
-.include $ROOT/benches/tone.spice
+HOAMOD -6 dBFS 1 kHz tone on the whole macro from PD release, 2560 coherent codes after DV, DOUT from the control logic
+.include $ROOT/levels/hoamod.spice
+.include $ROOT/benches/drive.spice
+.param tclk = 390.625n
+.param tpd = 1u
+.param tpd_again = 1
+.param tclock_stop = 1
+.include $ROOT/benches/whole.spice
 
-* SOLVER
-* Device bypass off, overriding the whole-circuit harness. A bypassed device keeps its last current while
-* its terminals move within the tolerances, which left an error of 0.21 % of a code step rms in the DAC's
-* charge each period, against 0.0001 % without it (`dac_charge` bench at tt; design failures, "Transistor
-* tone at tt down to 73.78 dB"). It costs about a third more CPU time, so CI runs the tone with bypass
-* and this deck runs outside CI.
-.options bypass=0
+* 0.4 V differential peak, half of full scale
+vinp inp_source 0 sin({vref} 0.2 1k)
+vinn inn_source 0 sin({vref} -0.2 1k)
+
+.control
+save v(dout2) v(dout1) v(dout0) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
+save i(vprobe_bottom) i(vprobe_plate)
+tran 48.828125n 1017.5u 0 200n
+wrdata record.txt v(dout2) v(dout1) v(dout0) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
+
+* R_IN AND C1 AT THIS CORNER
+meas tran probe_current find i(vprobe_bottom) at=0.5u
+meas tran probe_charging find i(vprobe_plate) at=0.5u
+let rin_kohm = 1e-4/probe_current
+let c1_pf = 1e6*probe_charging
+echo rin_kohm = $&rin_kohm
+echo c1_pf = $&c1_pf
+rusage all
+.endc
 .end

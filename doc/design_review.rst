@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working by hand
 calculation and a behavioural loop model. A second reading of the plan later added the cases S1 and S2, and a
-review of the first landed circuit, with one CI run of it, added V1 to V5.
+review of the first landed circuit, with one CI run of it, added V1 to V5, and a review of the signed-off circuit
+added W1 to W9.
 Each row names the failing case, its severity, the fix and the test or run that covers it. Where a row
 says "pending", the covering test is on the open list in ``signoff/pending`` and has not been run yet.
 
@@ -65,7 +66,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - The locked corners miss the resistor extremes (res low at −20 °C, res high at 70 °C), which move the bias currents by 1.32 times.
      - minor
      - crossing runs of every block bench, once outside CI
-     - crossing runs of every block bench (``make crossings``, recorded in ``doc/crossings.md``): every row met at both crossings after the bias loop was mended
+     - crossing runs of every block bench (``make crossings``, recorded in ``doc/crossings.md``). The first answer, every row met at both crossings, did not hold for the amplifiers, whose benches then ran at a fixed 10 µA (W1). Run again with the amplifiers biased from the bias block: every row met at both crossings, the summer's tail margin down to 50 mV at ``ss_cold_rlow``
    * - R11
      - The input resistance is 2·(R_in ∥ R_u), each DAC side swings ±3.5·Iu, the summer reaches ±0.225 V a side at ff_hot, and PMOS-source flicker exceeded the DAC noise share.
      - minor
@@ -126,3 +127,48 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - major
      - cause found in the simulation, not the circuit: device bypass, added to the whole-circuit harness to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge each period, against 0.00006 % without it. CI keeps bypass because the tone without it does not fit CI's time; the tone row's figure is a lower bound of the circuit's, and ``make tone-exact`` runs the same deck without bypass
      - ``make dac-charge`` (``bypass_residue_pct`` 0.21187, ``exact_residue_pct`` 6.18e-05); ``make tone-exact``: 86.72 dB at tt with the first loop set, 86.76 dB with the present set at commit b60638f
+   * - W1
+     - The ``ota1``, ``ota2``, ``summer`` and ``summer_wake`` benches biased their amplifier from an ideal 10 µA at every corner, while the circuit gives 4.375·Iu, which follows VREF over res_high_po, so the margins and the crossing runs were read at the wrong current.
+     - major
+     - the four benches take their current from the real bias block, with the DAC array on its gate lines, the real ladder and copies of the other amplifiers' bias diodes; the copies in the ``dac``, ``bias`` and ``ladder_current`` benches were w = 4 µm against the amplifiers' 8 µm and now match them. The bias current is 10.18, 9.10 and 11.67 µA at tt, ss_cold and ff_hot, and 12.05 and 8.70 µA at the two crossings. R10 is answered again above
+     - the OTA and summer rows at every corner; ``make crossings`` again (``doc/crossings.md``): every row met at both crossings, with the tail margins of ota1, ota2 and ota_sum at 119, 97 and 50 mV at ``ss_cold_rlow``, against 138, 116 and 69 mV at ``ss_cold``
+   * - W2
+     - The ``tone`` row read 72.74 dB because its deck ran with device bypass, while the same circuit without it read 86.76 dB.
+     - major
+     - no CI deck uses device bypass or loosened tolerances: the whole-circuit harnesses and the model's threshold run lost them. KLU stays, shown against Sparse on the same deck with the same codes; the breakpoints after every clock edge stay, because without them the comparators and latches bubbled (design failures, "Comparator bubbles in the harness without breakpoints")
+     - the ``tone`` row of the CI run against ``make tone-exact`` at the same circuit (README, Results)
+   * - W3
+     - The sign-off cost about 390 CPU-minutes, so CI would need over three hours on two cores.
+     - major
+     - long records on the modulator without its control logic, which the ``wakeup`` bench checks against DOUT (row ``wakeup_dout``); quantizer thresholds from short windows centred on the ladder taps; ladder current from its operating point once the loop regulates; model block runs merged and the loop model stepped a period at a time. No analog block left transistors. The budgets are not met and stay in ``signoff/pending``
+     - the CPU and wall time that ``.ci/run`` prints (README, Results)
+   * - W4
+     - In each DAC unit the drain-end devices carry about 70 % of the current's sensitivity to threshold, and the drain halves stand in a pattern that is not symmetric about the array centre, so a linear gradient leaves each unit a systematic error.
+     - moderate
+     - open: the array is redrawn in the next step, which draws OTA1 and the comparator
+     - pending (``review_w4``)
+   * - W5
+     - The input offset sigma is about 1.07 mV by a hand estimate, most of it from the DAC's common-mode PMOS sources, and the datasheet gave the range of five seeds.
+     - moderate
+     - open: the offset sigma over 30 seeds a corner and the common-mode sources come with the next step
+     - pending (``review_w5``)
+   * - W6
+     - The model counted the DAC's mid-scale unit error twice, in ``input_offset_v`` and in the unit currents.
+     - minor
+     - ``input_offset_v`` now leaves the units' own mid-scale error to the loop, which builds its DAC from the same units; the bench also prints the offset that the codes read (``measured_offset_mv``)
+     - ``test_offset_with_unequal_units_meets_the_charge_balance`` (counting it twice misses the balance by 13.7 mV), ``test_codes_read_the_offset_that_the_net_currents_give``, ``test_offset_leaves_the_units_own_error_to_the_loop``
+   * - W7
+     - The ``.noise`` run held the DAC at code 3, so noise common to every unit entered with the weight of one step.
+     - minor
+     - ``.noise`` runs at codes 0, 3 and 7; the common part, 54 ppm of the DAC level at tt, is fitted apart and scales each period's DAC output in the model
+     - ``model`` bench (``noise_code0_uv``, ``noise_code3_uv``, ``noise_code7_uv``, ``tone_noise_uv``): 25.18 µV in band at the −6 dBFS tone at tt, against 20.23 µV without the scaling; ``test_common_noise_grows_with_the_dac_level``, ``test_noise_split_recovers_its_parts``
+   * - W8
+     - The largest stable tone stopped where the SNDR stopped rising, so the DAC's mismatch harmonic made it read −9 dBFS for a loop that was stable at −1 dBFS.
+     - moderate
+     - stability alone: x1 and x2 inside the swing measured in place, and the quantizer input inside its no-overload range (one threshold spacing past each outer threshold) unless the tone itself is above full scale. ``loop_stable`` runs at every seed of the ``sndr`` row at tt, and the project row ``loop_stable_corners`` at every corner and seed. With this rule the loop at ff_hot, whose R_in·C1 gives 1.28 times the nominal loop gain, overloads the quantizer from −3 dBFS with x1 at 0.39 V against a 1.49 V swing, so ``loop_stable_corners`` is not met there and stays in ``signoff/pending``
+     - ``loop_stable`` and ``loop_stable_corners`` in CI; ``test_tone_above_full_scale_makes_the_loop_unstable``, ``test_mismatch_harmonic_does_not_lower_the_largest_stable_tone``, ``test_overload_beyond_what_the_tone_asks_is_unstable``; ``scripts/loop_sweep.py sweep --swing 1.29`` (loop model notes)
+   * - W9
+     - The runs outside CI described the first loop set and ran with device bypass.
+     - minor
+     - each was run again with the present circuit and no bypass
+     - ``make tone-corners``, ``make offset-long``, ``make overload``, ``make dac-charge`` and ``make crossings`` (README, Runs outside CI)

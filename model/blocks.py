@@ -252,9 +252,10 @@ class Run:
 BLOCKS_VALUES = (
     "tap0_v", "tap1_v", "tap2_v", "tap3_v", "tap4_v", "tap5_v", "tap6_v", "ycm_v", "yd_v",
     "rin_ohm", "r2_ohm", "c1_f", "c2_f", *(f"unit{i}_a" for i in range(UNITS)),
-    "gain_u", "gain_x1", "gain_x2", "summer_bw_hz", "stage_density", "held_in_v", "held_ref_v",
+    "gain_u", "gain_x1", "gain_x2", "summer_bw_hz", "stage_density", "held_ref_v",
 )
-LOOP_FILTER_VALUES = ("net_code3_a", "net_code4_a", "ota1_vos_v", "input_noise_v")
+LOOP_FILTER_VALUES = ("net_code3_a", "net_code4_a", "ota1_vos_v", "noise_code0_v", "noise_code3_v", "noise_code7_v")
+NOISE_CODES = (0, 3, 7)
 
 
 def _threshold_pass(run, centres, half_width, cycles, cm_offset, vdd):
@@ -300,7 +301,7 @@ def swing_points(text, source="loop filter run"):
     return points
 
 
-def swing(points, gain_at_zero, column, fraction=SWING_GAIN_FRACTION):
+def swing_at(points, gain_at_zero, column, fraction=SWING_GAIN_FRACTION):
     """Smallest differential output, over both signs, at which the gain in column (0 for INT1, 1 for
     INT2) falls to fraction of its gain at zero, interpolated between held levels."""
     if gain_at_zero <= 0:
@@ -312,6 +313,9 @@ def swing(points, gain_at_zero, column, fraction=SWING_GAIN_FRACTION):
         for level in sorted((level for level in points if level * sign > 0), key=abs):
             held, gain = abs(points[level][column]), points[level][2 + column]
             if gain < limit:
+                if previous[0] == 0.0:
+                    raise BlockError(f"the gain is below {fraction} of its value at the lowest level, "
+                                     f"{level} V, so no held level brackets the swing")
                 (x0, g0), (x1, g1) = previous, (held, gain)
                 sides.append(x0 + (x1 - x0) * (g0 - limit) / (g0 - g1))
                 break
@@ -330,15 +334,49 @@ def comparator_noise(held_ref_v, stage_density, integration_s):
     return math.sqrt(2 * held_ref_v ** 2 + stage_density ** 2 / (2 * integration_s))
 
 
-def input_offset(net_code3_a, net_code4_a, units_a):
-    """Input that the codes represent at zero input: the net current into the virtual grounds
-    midway between codes 3 and 4, in units of the mean DAC unit, each worth 0.8 V / 7."""
-    mean_unit = float(np.mean(units_a))
-    if mean_unit <= 0:
-        raise BlockError("the mean DAC unit current is not positive")
+def dac_level(units_a, code, rin_ohm):
+    """DAC output v of the loop model at a code: R_in times the units on less the units off."""
+    return rin_ohm * (sum(units_a[:code]) - sum(units_a[code:]))
+
+
+def input_offset(net_code3_a, net_code4_a, units_a, rin_ohm):
+    """Static input offset of INT1 and the DAC that is not the units' own, in volts of input.
+
+    The net currents into the virtual grounds at codes 3 and 4 hold the units' mid-scale error, the
+    units on at code 3 less those off at code 4. The loop model builds its DAC from the same units, so
+    that share is taken out here and the loop counts it once.
+    """
     if not (net_code3_a > 0 > net_code4_a):
         raise BlockError(f"net currents {net_code3_a} A at code 3 and {net_code4_a} A at code 4 have the wrong signs")
-    return 0.5 * (net_code3_a + net_code4_a) / mean_unit * STEP
+    if min(units_a) <= 0 or rin_ohm <= 0:
+        raise BlockError("a DAC unit current or R_in is not positive")
+    mid_scale = sum(units_a[:3]) - sum(units_a[4:])
+    return rin_ohm * (0.5 * (net_code3_a + net_code4_a) + mid_scale)
+
+
+def measured_offset(net_code3_a, net_code4_a):
+    """Input that the codes represent at zero input, midway between codes 3 and 4, in volts of input."""
+    return 0.5 * (net_code3_a + net_code4_a) / (0.5 * (net_code3_a - net_code4_a)) * STEP
+
+
+def noise_split(noise_v, levels_v):
+    """In-band noise powers at three DAC levels fitted as A + 2 B v + C v^2: the part that does not follow
+    the level (sqrt A, volts of input), the part common to every unit as a fraction of the level
+    (sqrt C), and their correlation B / sqrt(A C)."""
+    powers = np.square(noise_v)
+    levels = np.asarray(levels_v, dtype=float)
+    if len(set(levels.round(9))) != 3:
+        raise BlockError(f"noise levels {levels_v} are not three distinct DAC levels")
+    a, b, c = np.linalg.solve(np.column_stack([np.ones(3), 2 * levels, levels ** 2]), powers)
+    if not a > 0:
+        raise BlockError(f"noise at codes {NOISE_CODES} leaves no part independent of the DAC level ({a:.3g} V^2)")
+    if c < 0:
+        raise BlockError(f"noise at codes {NOISE_CODES} falls towards the outer codes ({c:.3g}), "
+                         "which no unit-common source explains")
+    correlation = b / math.sqrt(a * c) if c > 0 else 0.0
+    if abs(correlation) > 1 + 1e-6:
+        raise BlockError(f"noise at codes {NOISE_CODES} needs a correlation of {correlation:.3f}")
+    return math.sqrt(a), math.sqrt(c), correlation
 
 
 def measure(folder, environment=os.environ):
@@ -365,6 +403,7 @@ def run_blocks(folder, environment=os.environ):
     span = values["tap6_v"] - values["tap0_v"]
     if abs(span / (6 * STEP / 2) - 1) > 0.3:
         raise BlockError(f"ladder span {span:.4f} V is far from 6 x 57 mV, so the bias block is not in its working state")
+    units = [values[f"unit{i}_a"] for i in range(UNITS)]
 
     # THRESHOLDS
     cm_offset = values["ycm_v"] - values["tap3_v"]
@@ -377,8 +416,12 @@ def run_blocks(folder, environment=os.environ):
     loop = read_values(loop_text, LOOP_FILTER_VALUES, "loop filter run")
     held = swing_points(loop_text)
     ota = _ota_figures(run.folder / "ota_gain.txt")
-    swings = {"x1": swing(held, ota["ota1_a0"], 0), "x2": swing(held, ota["ota2_a0"], 1)}
-    units = [values[f"unit{i}_a"] for i in range(UNITS)]
+    swings = {"x1": swing_at(held, ota["ota1_a0"], 0), "x2": swing_at(held, ota["ota2_a0"], 1)}
+
+    # NOISE THAT FOLLOWS THE DAC LEVEL
+    noise = [loop[f"noise_code{code}_v"] for code in NOISE_CODES]
+    levels = [dac_level(units, code, values["rin_ohm"]) for code in NOISE_CODES]
+    input_noise, common_noise, correlation = noise_split(noise, levels)
 
     figures = {
         "rin_ohm": values["rin_ohm"],
@@ -393,8 +436,9 @@ def run_blocks(folder, environment=os.environ):
         "dac_unit_a": units,
         "thresholds_v": fine,
         "comparator_noise_v": comparator_noise(values["held_ref_v"], values["stage_density"], integration_s),
-        "input_noise_v": loop["input_noise_v"],
-        "input_offset_v": input_offset(loop["net_code3_a"], loop["net_code4_a"], units),
+        "input_noise_v": input_noise,
+        "dac_common_noise": common_noise,
+        "input_offset_v": input_offset(loop["net_code3_a"], loop["net_code4_a"], units, values["rin_ohm"]),
         "swing_v": min(swings.values()),
         "vref_v": vref,
         "clock_hz": CLOCK_HZ,
@@ -404,6 +448,9 @@ def run_blocks(folder, environment=os.environ):
         "summer_cm_error_v": cm_offset,
         "summer_offset_v": values["yd_v"],
         "ota1_offset_v": loop["ota1_vos_v"],
+        "measured_offset_v": measured_offset(loop["net_code3_a"], loop["net_code4_a"]),
+        "noise_codes_v": dict(zip(NOISE_CODES, noise)),
+        "noise_correlation": correlation,
         "swing_x1_v": swings["x1"],
         "swing_x2_v": swings["x2"],
         "comparator_integration_s": integration_s,

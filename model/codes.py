@@ -9,6 +9,7 @@ import numpy as np
 FULL_SCALE = 0.8   # volts differential peak
 LEVELS = 8
 BITS = ("dout2", "dout1", "dout0")
+THERMOMETER = ("t0", "t1", "t2", "t3", "t4", "t5", "t6")
 
 
 class RecordError(ValueError):
@@ -112,6 +113,18 @@ def codes_from_waves(time, waves, vdd, first_edge, period, count, phase=0.5):
     instants = first_edge + (np.arange(count) + phase) * period
     bits = [logic(sample(time, waves[name], instants), vdd) for name in BITS]
     return codes_from_bits(*bits)
+
+
+def codes_from_thermometer(time, waves, vdd, first_edge, period, count, phase=0.25):
+    """Codes of `count` cycles from the retiming latches' thermometer outputs.
+
+    The latches take decision n - 1 at the falling edge before rising edge n and hold it until the falling
+    edge after it, where DOUT holds it from rising edge n on. Sampling a quarter period after rising edge n
+    gives the code that DOUT, sampled half a period after the same edge, would give.
+    """
+    instants = first_edge + (np.arange(count) + phase) * period
+    bits = [logic(sample(time, waves[name], instants), vdd) for name in THERMOMETER]
+    return np.sum(bits, axis=0)
 
 
 def codes_from_record(path, vdd, first_edge, period, count, phase=0.5):

@@ -14,10 +14,14 @@ equal units of 0.8 V / (7 R_in) give the code levels (2k - 7)/7 x 0.8 V. The com
 rising edge, and the DAC takes the decision at the following falling edge and holds it a full period.
 
 The input noise is an estimate from .noise of the loop filter and DAC, given as its rms over 0.5 Hz to
-10 kHz, because ngspice has no periodic noise analysis. It is added at the input as a seeded sequence.
+10 kHz, because ngspice has no periodic noise analysis. The part that every DAC unit shares (bias
+amplifier, R_b, gate and cascode lines) grows with the level the DAC returns, so it is kept apart as a
+fraction of that level and scales each period's DAC output. The rest is added at the input. Both are
+seeded sequences.
 """
 
 import math
+from bisect import bisect_left
 from dataclasses import dataclass, field
 from types import MappingProxyType
 
@@ -36,17 +40,18 @@ MSA_TONE_PERIODS = 8   # 20480 codes, 80 bins in band
 SETTLE_CODES = 1024
 DC_SETTLE_CODES = 18   # edges from the release of the integrators to the first code of the dc bench
 MSA_SCAN_DBFS = np.arange(-12.0, 1.5, 1.0)
-RISE_SPAN_DB = 3.0
+STEP = FULL_SCALE / UNITS   # half the spacing of the DAC levels, in volts of input
+COMMON_NOISE_STREAM = 1
 
 SCALAR_FIGURES = (
     "rin_ohm", "c1_f", "r2_ohm", "c2_f",
     "summer_gain_u", "summer_gain_x1", "summer_gain_x2", "summer_bw_hz",
     "ota1_a0", "ota1_gbw_hz", "ota2_a0", "ota2_gbw_hz",
-    "comparator_noise_v", "input_noise_v", "input_offset_v", "swing_v", "vref_v", "clock_hz",
+    "comparator_noise_v", "input_noise_v", "dac_common_noise", "input_offset_v", "swing_v", "vref_v", "clock_hz",
 )
 LIST_FIGURES = ("dac_unit_a", "thresholds_v")
 SIGNED_FIGURES = ("input_offset_v",)
-MAY_BE_ZERO = ("comparator_noise_v", "input_noise_v")
+MAY_BE_ZERO = ("comparator_noise_v", "input_noise_v", "dac_common_noise")
 
 
 # ---- BLOCK FIGURES ----
@@ -71,6 +76,7 @@ def nominal_figures():
         "thresholds_v": [(i - 3) * FULL_SCALE / UNITS for i in range(UNITS)],
         "comparator_noise_v": 0.0,
         "input_noise_v": 0.0,
+        "dac_common_noise": 0.0,
         "input_offset_v": 0.0,
         "swing_v": 0.6,
         "vref_v": 0.9,
@@ -262,6 +268,7 @@ class Run:
     x1_falling: np.ndarray   # x1 at the falling edge after each rising edge
     x1: np.ndarray   # x1 and x2 at every substep
     x2: np.ndarray
+    stopped: bool = False   # cut short at an integrator's swing (see simulate)
 
     @property
     def x1_peak_v(self):
@@ -288,12 +295,17 @@ class Run:
         return volt_samples(change, figures["rin_ohm"], figures["c1_f"], 1 / figures["clock_hz"])
 
 
-def simulate(loop, input_volts, seed):
+def simulate(loop, input_volts, seed, stop_after=None):
     """Codes, DAC levels and integrator states for an input given at each rising edge.
 
     The input between two edges is the straight line that joins them, and it holds after the last. The
-    static offset and the seeded input noise are added to it. The integrators start from reset, and the
-    DAC starts with the decision of the summer at the first input.
+    static offset and the seeded input noise are added to it, and the noise common to every DAC unit
+    scales the level that the DAC returns. The integrators start from reset, and the DAC starts with
+    the decision of the summer at the first input.
+
+    With `stop_after`, the run ends at the first period after code `stop_after` in which an integrator
+    stands at its swing, with `stopped` set and the records cut there, because the stability verdict
+    is then known.
     """
     figures = loop.figures
     drive = np.asarray(input_volts, dtype=float)
@@ -306,6 +318,9 @@ def simulate(loop, input_volts, seed):
     drive = drive + figures["input_offset_v"] + noise_sequence(
         figures["input_noise_v"], count, loop.period, rng, loop.noise_shape)
     comparator_noise = rng.normal(0.0, figures["comparator_noise_v"], (count, UNITS))
+    # A generator of its own, so that the input and comparator noise of a seed stay as they were.
+    common_noise = 1.0 + noise_sequence(figures["dac_common_noise"], count, loop.period,
+                                        np.random.default_rng((seed, COMMON_NOISE_STREAM)))
 
     # INPUT ON THE SUBSTEP GRID
     per_period = 2 * SUBSTEPS
@@ -315,10 +330,6 @@ def simulate(loop, input_volts, seed):
     phi, g0, g1, gv = loop.steps[FREE]
     free_drive = np.outer(grid[:-1], g0) + np.outer(grid[1:], g1)
 
-    swing = figures["swing_v"]
-    gain1, gain2 = figures["ota1_a0"], figures["ota2_a0"]
-    thresholds, weights, floor = loop.thresholds, loop.dac_weights, loop.dac_floor
-
     codes = np.empty(count, dtype=int)
     dac_volts = np.empty(count)
     y_decided = np.empty(count)
@@ -327,32 +338,51 @@ def simulate(loop, input_volts, seed):
 
     z = np.zeros(5)
     z[Y] = figures["summer_gain_u"] * drive[0]
-    start_fired = z[Y] > thresholds
-    v = floor + float(weights @ start_fired)
-    dac_term = gv * v
-    mode = FREE
+    v = loop.dac_floor + float(loop.dac_weights @ (z[Y] > loop.thresholds))
     trajectory[0] = z
-    index = 0
 
-    for k in range(count):
+    # LINEAR PERIODS
+    # While neither integrator reaches its swing, the loop filter is linear, so the states are first
+    # taken edge to edge with one matrix a period, and the substeps filled in afterwards. From the first
+    # period in which an integrator reaches its swing, the run goes on substep by substep.
+    states, levels = _free_periods(loop, free_drive, comparator_noise, common_noise, z, v)
+    substeps = _substep_states(phi, gv, free_drive, states, levels[:, 2], v)
+    outside = np.abs(substeps[:, :, [X1, X2]]).max(axis=(1, 2)) >= figures["swing_v"]
+    linear = int(np.argmax(outside)) if outside.any() else count
+    codes[:linear] = levels[:linear, 0]
+    dac_volts[:linear] = levels[:linear, 1]
+    y_decided[:linear] = states[:linear, Y]
+    trajectory[1:linear * per_period + 1] = substeps[:linear].reshape(-1, 5)
+    x1_falling[:linear] = substeps[:linear, SUBSTEPS - 1, X1]
+    if linear == count:
+        return Run(codes, dac_volts, y_decided, x1_falling, trajectory[:, X1].copy(), trajectory[:, X2].copy())
+    if linear:
+        z = states[linear].copy()
+        v = levels[linear - 1, 2]
+
+    # SUBSTEPS FROM THE FIRST CLIPPED PERIOD
+    swing = figures["swing_v"]
+    gain1, gain2 = figures["ota1_a0"], figures["ota2_a0"]
+    thresholds, weights, floor = loop.thresholds, loop.dac_weights, loop.dac_floor
+    mode = FREE
+    index = linear * per_period
+    for k in range(linear, count):
         # DECISION ON THE RISING EDGE
         fired = z[Y] + comparator_noise[k] > thresholds
         y_decided[k] = z[Y]
-        # The code counts the comparators that fired. A bubble would read differently through the
-        # encoder in CTRL, but thresholds 114 mV apart never cross with millivolts of noise.
         codes[k] = int(np.count_nonzero(fired))
-        decided = floor + float(weights @ fired)
-        dac_volts[k] = decided
+        dac_volts[k] = floor + float(weights @ fired)
+        decided = dac_volts[k] * common_noise[k]
 
+        held = False
         for sub in range(per_period):
             # DAC TAKES THE DECISION ON THE FALLING EDGE
             if sub == SUBSTEPS:
                 x1_falling[k] = z[X1]
                 v = decided
-                dac_term = gv * v
 
             if mode == FREE:
-                z = phi @ z + free_drive[index] + dac_term
+                z = phi @ z + free_drive[index] + gv * v
             else:
                 phi_m, g0_m, g1_m, gv_m = loop.steps[mode]
                 z = phi_m @ z + g0_m * grid[index] + g1_m * grid[index + 1] + gv_m * v
@@ -361,9 +391,89 @@ def simulate(loop, input_volts, seed):
             # OTA OUTPUT SWING
             if mode or not (-swing < z[X1] < swing and -swing < z[X2] < swing):
                 mode = _clipped(z, mode, swing, gain1, gain2)
+                held = True
             trajectory[index] = z
 
+        if held and stop_after is not None and stop_after < k < count - 1:
+            return Run(codes[:k + 1], dac_volts[:k + 1], y_decided[:k + 1], x1_falling[:k + 1],
+                       trajectory[:index + 1, X1].copy(), trajectory[:index + 1, X2].copy(), stopped=True)
+
     return Run(codes, dac_volts, y_decided, x1_falling, trajectory[:, X1].copy(), trajectory[:, X2].copy())
+
+
+def _free_periods(loop, free_drive, comparator_noise, common_noise, z, v):
+    """Decisions and edge states of the loop with no integrator held, in plain floats, because numpy
+    calls on five-element vectors would cost ten times more. Returns the state at each rising edge and
+    the code, DAC level and DAC output of each decision."""
+    phi, _, _, gv = loop.steps[FREE]
+    per_period = 2 * SUBSTEPS
+    count = comparator_noise.shape[0]
+
+    # EDGE-TO-EDGE MAP
+    powers = [np.eye(5)]
+    for _ in range(per_period):
+        powers.append(phi @ powers[-1])
+    periods = free_drive.reshape(count, per_period, 5)
+    from_input = sum(periods[:, i] @ powers[per_period - 1 - i].T for i in range(per_period))
+    from_old = sum(powers[per_period - 1 - i] @ gv for i in range(SUBSTEPS))
+    from_new = sum(powers[per_period - 1 - i] @ gv for i in range(SUBSTEPS, per_period))
+    (a00, a01, a02, a03, a04), (a10, a11, a12, a13, a14), (a20, a21, a22, a23, a24), \
+        (a30, a31, a32, a33, a34), (a40, a41, a42, a43, a44) = powers[per_period].tolist()
+    o0, o1, o2, o3, o4 = from_old.tolist()
+    n0, n1, n2, n3, n4 = from_new.tolist()
+    inputs = from_input.tolist()
+
+    # DECISIONS
+    # The code counts the comparators that fired. A bubble would read differently through the encoder
+    # in CTRL, but thresholds 114 mV apart never cross with millivolts of noise. Where the noise leaves
+    # a decision's thresholds in order, the comparators that fire are the lowest ones, so the code is
+    # found by bisection.
+    shifted = loop.thresholds[None, :] - comparator_noise
+    ordered = np.all(np.diff(shifted, axis=1) > 0, axis=1).tolist()
+    shifted = shifted.tolist()
+    weights = loop.dac_weights.tolist()
+    cumulative = np.concatenate([[0.0], np.cumsum(loop.dac_weights)]).tolist()
+    common = common_noise.tolist()
+    floor = loop.dac_floor
+    s0, s1, s2, s3, s4 = z.tolist()   # W1, X1, W2, X2, Y
+    states, levels = [], []
+    for k in range(count):
+        states.append((s0, s1, s2, s3, s4))
+        if ordered[k]:
+            code = bisect_left(shifted[k], s4)
+            level = floor + cumulative[code]
+        else:
+            code, level = 0, floor
+            for threshold, weight in zip(shifted[k], weights):
+                if s4 > threshold:
+                    code += 1
+                    level += weight
+        decided = level * common[k]
+        levels.append((code, level, decided))
+        d0, d1, d2, d3, d4 = inputs[k]
+        s0, s1, s2, s3, s4 = (
+            a00 * s0 + a01 * s1 + a02 * s2 + a03 * s3 + a04 * s4 + d0 + o0 * v + n0 * decided,
+            a10 * s0 + a11 * s1 + a12 * s2 + a13 * s3 + a14 * s4 + d1 + o1 * v + n1 * decided,
+            a20 * s0 + a21 * s1 + a22 * s2 + a23 * s3 + a24 * s4 + d2 + o2 * v + n2 * decided,
+            a30 * s0 + a31 * s1 + a32 * s2 + a33 * s3 + a34 * s4 + d3 + o3 * v + n3 * decided,
+            a40 * s0 + a41 * s1 + a42 * s2 + a43 * s3 + a44 * s4 + d4 + o4 * v + n4 * decided)
+        v = decided
+    return np.array(states), np.array(levels)
+
+
+def _substep_states(phi, gv, free_drive, states, decided, v):
+    """States at every substep of the linear periods, from the state at each rising edge."""
+    per_period = 2 * SUBSTEPS
+    count = states.shape[0]
+    outputs = np.concatenate([[v], decided])
+    periods = free_drive.reshape(count, per_period, 5)
+    result = np.empty((count, per_period, 5))
+    current = states
+    for j in range(per_period):
+        held = outputs[:-1] if j < SUBSTEPS else outputs[1:]
+        current = current @ phi.T + periods[:, j] + np.outer(held, gv)
+        result[:, j] = current
+    return result
 
 
 def _clipped(z, mode, swing, gain1, gain2):
@@ -387,7 +497,7 @@ def tone_input(loop, amplitude_dbfs, count, frequency=TONE_HZ, phase=0.3):
 
 
 def tone_record(loop, amplitude_dbfs, seed, periods=TONE_PERIODS):
-    """SNDR, harmonics and integrator peaks of a coherent record of a 1 kHz tone."""
+    """SNDR, harmonics, integrator peaks and the stability verdict of a coherent record of a 1 kHz tone."""
     record = int(round(periods * loop.figures["clock_hz"] / TONE_HZ))
     run = simulate(loop, tone_input(loop, amplitude_dbfs, SETTLE_CODES + record + 1), seed)
     codes = run.codes[SETTLE_CODES:SETTLE_CODES + record]
@@ -402,13 +512,13 @@ def tone_record(loop, amplitude_dbfs, seed, periods=TONE_PERIODS):
         level = np.abs(spectrum[order * tone_bin]) / np.abs(spectrum[tone_bin])
         harmonics[f"h{order}_dbc"] = 20 * math.log10(max(level, 1e-15))
 
-    x1_peak, x2_peak = run.peaks(SETTLE_CODES, record)
+    levels = run.dac_volts[SETTLE_CODES:SETTLE_CODES + record]
     return {
         "sndr_db": float(result["sndr_db"]),
         "signal_dbfs": 20 * math.log10(result["signal_v"] / FULL_SCALE),
         **harmonics,
-        "x1_peak_v": x1_peak,
-        "x2_peak_v": x2_peak,
+        **_verdict(loop, run, amplitude_dbfs, record),
+        "dac_rms_v": float(np.sqrt(np.mean(levels ** 2))),
         "codes_used": (int(codes.min()), int(codes.max())),
     }
 
@@ -421,53 +531,99 @@ def sndr_db(loop, seed, amplitude_dbfs=-6.0):
     return value
 
 
-def largest_stable(amplitudes_dbfs, sndrs_db, x1_peaks_v, x2_peaks_v, swing_v, span_db=RISE_SPAN_DB):
-    """Largest amplitude up to which, in ascending order, both integrators stay inside the swing and
-    the SNDR still rises with amplitude.
+# ---- STABILITY ----
 
-    The rise is judged against the highest amplitude at least `span_db` lower, because the floor of a
-    weakly shaped loop is tonal and can dip by a dB or so from one step to the next. Amplitudes with
-    none that far below are judged on the swing alone. Returns minus infinity when even the lowest fails.
+def overload_steps(loop, y_decided):
+    """Largest excursion of the quantizer input beyond its no-overload range, in threshold spacings.
+
+    The range ends one spacing beyond each outer threshold, half a level spacing past the outer DAC
+    levels, where the quantization error leaves +-STEP. Negative while the input stays inside.
     """
-    table = sorted(zip(amplitudes_dbfs, sndrs_db, x1_peaks_v, x2_peaks_v))
-    if not table or any(not all(map(math.isfinite, row)) for row in table):
+    y = np.asarray(y_decided, dtype=float)
+    if y.size == 0 or not np.all(np.isfinite(y)):
+        raise ValueError("quantizer input empty or not finite")
+    t = loop.thresholds
+    above = (y.max() - t[-1]) / (t[-1] - t[-2]) - 1
+    below = (t[0] - y.min()) / (t[1] - t[0]) - 1
+    return float(max(above, below))
+
+
+def tone_overload_steps(amplitude_dbfs):
+    """Overload that a tone asks by itself: its peak beyond the outer DAC levels, in threshold spacings
+    (2 STEP of input each). Zero up to full scale."""
+    peak = FULL_SCALE * 10 ** (amplitude_dbfs / 20)
+    return max(0.0, (peak - FULL_SCALE) / (2 * STEP))
+
+
+def stability_record(loop, amplitude_dbfs, seed, periods=MSA_TONE_PERIODS):
+    """Integrator peaks, quantizer overload and verdict of a coherent 1 kHz tone record. The run ends at
+    the first period after the settling codes in which an integrator reaches its swing, because the
+    verdict is then known."""
+    record = int(round(periods * loop.figures["clock_hz"] / TONE_HZ))
+    run = simulate(loop, tone_input(loop, amplitude_dbfs, SETTLE_CODES + record + 1), seed,
+                   stop_after=SETTLE_CODES)
+    if run.stopped:
+        start = (2 * SETTLE_CODES + 1) * SUBSTEPS
+        return {"x1_peak_v": float(np.abs(run.x1[start:]).max()), "x2_peak_v": float(np.abs(run.x2[start:]).max()),
+                "overload_steps": math.nan, "stable": False}
+    return _verdict(loop, run, amplitude_dbfs, record)
+
+
+def stable(x1_peak_v, x2_peak_v, swing_v, overload, amplitude_dbfs):
+    """Both integrators inside the swing, and the quantizer overloaded no further than the tone asks."""
+    values = (x1_peak_v, x2_peak_v, swing_v, overload, amplitude_dbfs)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"stability figures {values} are not all finite")
+    return max(x1_peak_v, x2_peak_v) < swing_v and overload <= tone_overload_steps(amplitude_dbfs)
+
+
+def _verdict(loop, run, amplitude_dbfs, record):
+    x1_peak, x2_peak = run.peaks(SETTLE_CODES, record)
+    overload = overload_steps(loop, run.y_decided[SETTLE_CODES:SETTLE_CODES + record])
+    return {"x1_peak_v": x1_peak, "x2_peak_v": x2_peak, "overload_steps": overload,
+            "stable": stable(x1_peak, x2_peak, loop.figures["swing_v"], overload, amplitude_dbfs)}
+
+
+def largest_stable(amplitudes_dbfs, verdicts):
+    """Largest amplitude up to which, in ascending order, every amplitude is stable; minus infinity when
+    even the lowest is not."""
+    table = sorted(zip((float(a) for a in amplitudes_dbfs), verdicts))
+    if not table or not all(math.isfinite(amplitude) for amplitude, _ in table):
         raise ValueError("amplitude scan empty or not finite")
-    if len({row[0] for row in table}) != len(table):
+    if len({amplitude for amplitude, _ in table}) != len(table):
         raise ValueError("amplitude scan repeats an amplitude")
     largest = -math.inf
-    for index, (amplitude, sndr, x1_peak, x2_peak) in enumerate(table):
-        below = [row[1] for row in table[:index] if row[0] <= amplitude - span_db + 1e-9]
-        inside = max(x1_peak, x2_peak) < swing_v
-        rising = not below or sndr > below[-1]
-        if not (inside and rising):
+    for amplitude, stable in table:
+        if not stable:
             break
         largest = amplitude
     return largest
 
 
 def msa_scan(loop, seed, amplitudes_dbfs=MSA_SCAN_DBFS, stop_early=True):
-    """Tone records at rising amplitudes, stopping after the first that fails when `stop_early`."""
+    """Tone records at rising amplitudes, stopping after the first unstable one when `stop_early`."""
     rows = []
     for amplitude in sorted(amplitudes_dbfs):
-        rows.append((float(amplitude), tone_record(loop, amplitude, seed, MSA_TONE_PERIODS)))
-        if stop_early and _largest(loop, rows) < amplitude:
+        rows.append((float(amplitude), stability_record(loop, amplitude, seed)))
+        if stop_early and not rows[-1][1]["stable"]:
             break
     return rows
 
 
-def _largest(loop, rows):
-    table = [(amplitude, r["sndr_db"], r["x1_peak_v"], r["x2_peak_v"]) for amplitude, r in rows]
-    return largest_stable(*zip(*table), loop.figures["swing_v"])
-
-
 def msa_dbfs(loop, seed):
-    """Largest 1 kHz tone, on a 1 dB grid from -12 dBFS, with every integrator inside its linear swing
-    and the SNDR still rising with amplitude (over 3 dB, see largest_stable).
+    """Largest 1 kHz tone, on a 1 dB grid from -12 dBFS, up to which the loop stays stable: x1 and x2
+    inside the swing and the quantizer overloaded no further than the tone asks. The SNDR plays no part,
+    so a DAC harmonic that stops the SNDR rising does not lower it."""
+    rows = msa_scan(loop, seed)
+    return largest_stable([amplitude for amplitude, _ in rows], [row["stable"] for _, row in rows])
 
-    Every amplitude runs with the same seed, so the input noise is the same sequence at each step and
-    does not blur the rise.
-    """
-    return _largest(loop, msa_scan(loop, seed))
+
+def in_band_noise_v(loop, dac_rms_v):
+    """In-band input-referred noise of the loop filter and DAC while the DAC returns levels of rms
+    `dac_rms_v`. The part that every unit shares grows with the level. Its correlation with the rest
+    is left out, which holds for a record whose mean level is near zero, such as a tone."""
+    figures = loop.figures
+    return math.hypot(figures["input_noise_v"], figures["dac_common_noise"] * dac_rms_v)
 
 
 def dc_input_estimate(loop, vin_diff, seed, count=200):

@@ -16,12 +16,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import loop  # noqa: E402
 from model.loop_studies import sndr_curve  # noqa: E402
-from model.codes import code_volts, codes_from_waves, read_echoed, read_record  # noqa: E402
+from model.codes import (BITS, THERMOMETER, code_volts, codes_from_thermometer, codes_from_waves,  # noqa: E402
+                         read_echoed, read_record)
 from model.settling import period_means  # noqa: E402
 
 CLOCK_HZ = 2.56e6
 PERIOD = 1 / CLOCK_HZ
-TONE_FIRST_EDGE = 16.8203125e-6
+# The tone row records the modulator's retiming latches; `make tone-exact` records DOUT of the whole macro.
+TONE_RECORDS = {"tone": (THERMOMETER, codes_from_thermometer, 9.1796875e-6),
+                "tone_exact": (BITS, codes_from_waves, 16.8203125e-6)}
 TONE_COUNT = 2560
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE = (6.0, 3.4)
@@ -44,9 +47,10 @@ def model_figures(run, corner="tt"):
     return json.loads(path.read_text())
 
 
-def tone_spectrum(folder, vdd=1.8):
-    time, waves = read_record(folder / "record.txt", ("dout2", "dout1", "dout0", "x1p", "x1n", "x2p", "x2n"))
-    codes = codes_from_waves(time, waves, vdd, TONE_FIRST_EDGE, PERIOD, TONE_COUNT)
+def tone_spectrum(folder, bench, vdd=1.8):
+    bits, reader, first_edge = TONE_RECORDS[bench]
+    time, waves = read_record(folder / "record.txt", bits)
+    codes = reader(time, waves, vdd, first_edge, PERIOD, TONE_COUNT)
     return spectrum_dbfs(code_volts(codes))
 
 
@@ -67,7 +71,7 @@ def plot_spectra(run, label, output, exact=None, exact_label="", with_ci_tone=Tr
     model_frequency, model_db = spectrum_dbfs(code_volts(result.codes[settle:settle + TONE_COUNT]))
     periods = TONE_COUNT * loop.TONE_HZ / figures["clock_hz"]
     model_sndr = loop.tone_record(model, -6.0, seed=1, periods=periods)["sndr_db"]
-    quiet = loop.from_blocks(dict(figures, comparator_noise_v=0.0, input_noise_v=0.0))
+    quiet = loop.from_blocks(dict(figures, comparator_noise_v=0.0, input_noise_v=0.0, dac_common_noise=0.0))
     quiet_sndr = loop.tone_record(quiet, -6.0, seed=1, periods=periods)["sndr_db"]
     print(f"model, tt block figures, 2560 codes: {model_sndr:.2f} dB with its noise, {quiet_sndr:.2f} dB without")
 
@@ -76,11 +80,12 @@ def plot_spectra(run, label, output, exact=None, exact_label="", with_ci_tone=Tr
                   label=f"model, tt block figures: {model_sndr:.2f} dB ({quiet_sndr:.2f} dB noise-free)")
     tones = []
     if with_ci_tone:
-        tones.append((run / "spec" / "tone" / "tt", "tab:blue", "transistors, tt, device bypass"))
+        tones.append(("tone", run / "spec" / "tone" / "tt", "tab:blue", "transistors, tt, tone row"))
     if exact is not None:
-        tones.append((exact / "spec" / "tone_exact" / "tt", "tab:green", f"transistors, tt, no bypass ({exact_label})"))
-    for folder, colour, name in tones:
-        frequency, transistors = tone_spectrum(folder)
+        tones.append(("tone_exact", exact / "spec" / "tone_exact" / "tt", "tab:green",
+                      f"transistors, tt, whole macro ({exact_label})"))
+    for bench, folder, colour, name in tones:
+        frequency, transistors = tone_spectrum(folder, bench)
         sndr = bench_sndr_db(folder)
         print(f"{name}: {sndr:.2f} dB")
         axes.semilogx(frequency, transistors, color=colour, linewidth=0.8, label=f"{name}: {sndr:.2f} dB")

@@ -26,6 +26,7 @@ SCALARS = (
     ("ota2_gbw_mhz", "ota2_gbw_hz", 1e-6),
     ("comparator_noise_uv", "comparator_noise_v", 1e6),
     ("input_noise_uv", "input_noise_v", 1e6),
+    ("dac_common_noise_ppm", "dac_common_noise", 1e6),
     ("input_offset_mv", "input_offset_v", 1e3),
     ("swing_v", "swing_v", 1),
     ("vref_v", "vref_v", 1),
@@ -41,12 +42,19 @@ def printed(figures, details):
     for i, current in enumerate(figures["dac_unit_a"]):
         lines.append(f"unit{i}_ua = {current * 1e6:.7g}")
         lines.append(f"unit{i}_dev_pct = {100 * (current / mean - 1):.6g}")
+    # Scaled by sqrt(7/6) as dac.dev_pct, because the mean holds each unit itself
+    worst = max(abs(current / mean - 1) for current in figures["dac_unit_a"])
+    lines.append(f"unit_dev_max_pct = {100 * math.sqrt(7 / 6) * worst:.6g}")
     for i, threshold in enumerate(figures["thresholds_v"]):
         lines.append(f"thr{i}_mv = {threshold * 1e3:.6g}")
         lines.append(f"thr{i}_err_mv = {(threshold - (i - 3) * 0.8 / 7) * 1e3:.6g}")
     lines.append(f"summer_cm_error_mv = {details['summer_cm_error_v'] * 1e3:.6g}")
     lines.append(f"summer_offset_mv = {details['summer_offset_v'] * 1e3:.6g}")
     lines.append(f"ota1_offset_mv = {details['ota1_offset_v'] * 1e3:.6g}")
+    lines.append(f"measured_offset_mv = {details['measured_offset_v'] * 1e3:.6g}")
+    for code, noise in details["noise_codes_v"].items():
+        lines.append(f"noise_code{code}_uv = {noise * 1e6:.6g}")
+    lines.append(f"noise_correlation = {details['noise_correlation']:.4g}")
     lines.append(f"comparator_integration_ns = {details['comparator_integration_s'] * 1e9:.6g}")
     for name, seconds in details["cpu_s"].items():
         lines.append(f"cpu_{name}_s = {seconds:.3g}")
@@ -66,7 +74,12 @@ def main():
     # LOOP MODEL
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     built = loop.from_blocks(figures)
-    print(f"sndr_db = {loop.sndr_db(built, seed):.6g}", flush=True)
+    tone = loop.tone_record(built, -6.0, seed)
+    if not math.isfinite(tone["sndr_db"]):
+        print("model bench: SNDR not finite", file=sys.stderr)
+        return 1
+    print(f"sndr_db = {tone['sndr_db']:.6g}", flush=True)
+    print(f"tone_noise_uv = {loop.in_band_noise_v(built, tone['dac_rms_v']) * 1e6:.6g}", flush=True)
     print(f"msa_dbfs = {loop.msa_dbfs(built, seed):.6g}", flush=True)
     return 0
 

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import (CLOCK_HZ, CLOCK_START, FIRST_EDGE, STEP, BlockError, check_log, comparator_noise, crossing, decisions,
-                          edge_times, gain_at, input_offset, input_stage, ramp_points, read_table, read_values,
-                          swing, swing_points)
+from model.blocks import (CLOCK_HZ, CLOCK_START, FIRST_EDGE, STEP, BlockError, check_log, comparator_noise, crossing,
+                          dac_level, decisions, edge_times, gain_at, input_offset, input_stage, measured_offset,
+                          noise_split, ramp_points, read_table, read_values, swing_at, swing_points)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / CLOCK_HZ
@@ -139,10 +139,49 @@ def limited(levels, gain, high, low):
 
 def test_offset_sign_and_scale():
     unit = 2.2857e-6
-    assert input_offset(unit + 20e-9, -unit + 20e-9, [unit] * 7) == pytest.approx(20e-9 / unit * 0.8 / 7)
-    assert input_offset(unit - 20e-9, -unit - 20e-9, [unit] * 7) == pytest.approx(-1.0e-3, rel=0.01)
+    rin = STEP / unit
+    assert input_offset(unit + 20e-9, -unit + 20e-9, [unit] * 7, rin) == pytest.approx(20e-9 / unit * 0.8 / 7)
+    assert input_offset(unit - 20e-9, -unit - 20e-9, [unit] * 7, rin) == pytest.approx(-1.0e-3, rel=0.01)
+    assert measured_offset(unit + 20e-9, -unit + 20e-9) == pytest.approx(20e-9 / unit * 0.8 / 7)
     with pytest.raises(BlockError, match="wrong signs"):
-        input_offset(-unit, unit, [unit] * 7)
+        input_offset(-unit, unit, [unit] * 7, rin)
+
+
+def test_offset_leaves_the_units_own_error_to_the_loop():
+    # Units 0 to 2 high by 1 % and the rest equal: the net currents at codes 3 and 4 carry 3 % of a unit
+    # of mid-scale error, which the offset leaves out and the code-read offset keeps.
+    unit = 2.2857e-6
+    rin = STEP / unit
+    units = [1.01 * unit] * 3 + [unit] * 4
+    net3 = -(sum(units[:3]) - sum(units[3:]))
+    net4 = -(sum(units[:4]) - sum(units[4:]))
+    assert input_offset(net3, net4, units, rin) == pytest.approx(0.0, abs=1e-12)
+    assert measured_offset(net3, net4) == pytest.approx(-0.03 * STEP)
+
+
+def test_dac_levels_of_the_noise_codes():
+    unit = 2.2857e-6
+    rin = STEP / unit
+    assert [dac_level([unit] * 7, code, rin) for code in (0, 3, 7)] == pytest.approx([-0.8, -STEP, 0.8])
+
+
+def test_noise_split_recovers_its_parts():
+    # 19 uV that ignores the level, 50 ppm of the level, correlation 0.3
+    levels = [-0.8, -STEP, 0.8]
+    a, c, rho = 19e-6, 50e-6, 0.3
+    noise = [math.sqrt(a ** 2 + 2 * rho * a * c * level + (c * level) ** 2) for level in levels]
+    assert noise_split(noise, levels) == pytest.approx((a, c, rho), rel=1e-6)
+    assert noise_split([20e-6] * 3, levels) == pytest.approx((20e-6, 0.0, 0.0), abs=1e-12)
+
+
+def test_noise_split_that_no_common_source_explains_fails():
+    levels = [-0.8, -STEP, 0.8]
+    with pytest.raises(BlockError, match="three distinct"):
+        noise_split([20e-6, 21e-6, 22e-6], [-0.8, -0.8, 0.8])
+    with pytest.raises(BlockError, match="falls towards the outer codes"):
+        noise_split([15e-6, 20e-6, 15e-6], levels)
+    with pytest.raises(BlockError, match="correlation"):
+        noise_split([10e-6, 12e-6, 60e-6], levels)
 
 
 def test_comparator_noise_estimate():
@@ -189,15 +228,15 @@ SWING_ROWS = [
 def test_swing_interpolates_to_half_gain_on_the_worse_side():
     points = swing_points(_swing_log(SWING_ROWS))
     # INT1 with 3000 at zero: half is 1500, between 1.2 V (2400) and 1.39 V (800) on the positive side
-    assert swing(points, 3000.0, 0) == pytest.approx(1.2 + 0.19 * 900 / 1600)
+    assert swing_at(points, 3000.0, 0) == pytest.approx(1.2 + 0.19 * 900 / 1600)
     # INT2 with 2000 at zero: 1000, between 1.2 V (1600) and 1.38 V (300) on the positive side
-    assert swing(points, 2000.0, 1) == pytest.approx(1.2 + 0.18 * 600 / 1300)
+    assert swing_at(points, 2000.0, 1) == pytest.approx(1.2 + 0.18 * 600 / 1300)
 
 
 def test_swing_not_reached_fails():
     points = swing_points(_swing_log(SWING_ROWS))
     with pytest.raises(BlockError, match="last level"):
-        swing(points, 1500.0, 0)
+        swing_at(points, 1500.0, 0)
 
 
 def test_swing_line_with_a_note_run_on():

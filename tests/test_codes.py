@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from behaviour import SAMPLE_RATE, modulate, tone
-from model.codes import RecordError, code_spread, code_volts, codes_from_record, read_echoed, read_record
+from model.codes import (
+    THERMOMETER, RecordError, code_spread, code_volts, codes_from_record, codes_from_thermometer, codes_from_waves,
+    read_echoed, read_record)
 from model.spectrum import in_band_sndr
 
 CASES = Path(__file__).parent / "cases"
@@ -21,6 +23,33 @@ def write_record(path, codes, order=("dout2", "dout1", "dout0")):
         level = np.repeat(bits[name], 4) * VDD
         columns += [time, level]
     np.savetxt(path, np.column_stack(columns), fmt="%.6e")
+
+
+def latch_and_dout_waves(decisions):
+    """Thermometer outputs of the retiming latches and DOUT as the circuit times them, 40 points a cycle.
+
+    Decision n is taken at rising edge n, passes the latches at the falling edge half a period later and is
+    registered into DOUT at rising edge n + 1.
+    """
+    time = np.arange(40 * (decisions.size + 2)) * PERIOD / 40
+    cycle = time / PERIOD
+    latched = np.clip(np.floor(cycle - 0.5), -1, decisions.size - 1).astype(int)
+    registered = np.clip(np.floor(cycle) - 1, -1, decisions.size - 1).astype(int)
+    code_latched = np.where(latched >= 0, decisions[latched], 0)
+    code_registered = np.where(registered >= 0, decisions[registered], 0)
+    waves = {name: VDD * (code_latched > unit) for unit, name in enumerate(THERMOMETER)}
+    waves.update({"dout2": VDD * ((code_registered >> 2) & 1), "dout1": VDD * ((code_registered >> 1) & 1),
+                  "dout0": VDD * (code_registered & 1)})
+    return time, waves
+
+
+def test_thermometer_codes_equal_dout_codes():
+    decisions = np.array([3, 4, 4, 3, 0, 7, 5, 2, 6, 1, 3, 4])
+    time, waves = latch_and_dout_waves(decisions)
+    dout = codes_from_waves(time, waves, VDD, 2 * PERIOD, PERIOD, 8)
+    thermometer = codes_from_thermometer(time, waves, VDD, 2 * PERIOD, PERIOD, 8)
+    assert list(dout) == list(decisions[1:9])
+    assert list(thermometer) == list(dout)
 
 
 def test_codes_read_back(tmp_path):

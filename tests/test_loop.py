@@ -6,12 +6,14 @@ import numpy as np
 import pytest
 from scipy.signal import lfilter
 
+from model.blocks import input_offset, measured_offset
 from model.codes import code_volts
 from model.loop import (
-    budget_figures, dc_input_estimate, from_blocks, largest_stable, noise_sequence, nominal_figures, simulate,
-    state_matrices, tone_input, tone_record)
+    budget_figures, dc_input_estimate, from_blocks, in_band_noise_v, largest_stable, msa_dbfs, noise_sequence,
+    nominal_figures, overload_steps, simulate, stability_record, stable, state_matrices, tone_input,
+    tone_overload_steps, tone_record)
 from model.loop_studies import overload_recovery, scaled_figures
-from model.spectrum import BAND_HZ
+from model.spectrum import BAND_HZ, corrected, input_estimate
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 2.56e6
@@ -140,7 +142,7 @@ def case_figures(name):
 
 
 def test_figures_of_a_block_run_build_a_loop():
-    loop = from_blocks(case_figures("loop_figures.json"))
+    loop = from_blocks(case_figures("loop_figures_split.json"))
     assert loop.thresholds[0] == pytest.approx(-0.3401)
     assert loop.dac_floor == pytest.approx(-0.8, rel=1e-3)
 
@@ -185,43 +187,82 @@ SCAN = [-9.0, -8.0, -7.0, -6.0, -5.0]
 
 
 def test_largest_stable_in_either_order():
-    sndr = [70.0, 71.0, 72.0, 73.0, 60.0]
-    x1 = [0.2, 0.2, 0.2, 0.2, 0.2]
-    forward = largest_stable(SCAN, sndr, x1, x1, 0.6)
-    backward = largest_stable(SCAN[::-1], sndr[::-1], x1[::-1], x1[::-1], 0.6)
-    assert forward == backward == -6.0
+    verdicts = [True, True, True, True, False]
+    assert largest_stable(SCAN, verdicts) == largest_stable(SCAN[::-1], verdicts[::-1]) == -6.0
+
+
+def test_stable_scan_to_its_top():
+    assert largest_stable(SCAN, [True] * 5) == -5.0
 
 
 @pytest.mark.parametrize("which", ["x1", "x2"])
 def test_either_integrator_at_its_swing_stops_the_scan(which):
-    sndr = [70.0, 71.0, 72.0, 73.0, 74.0]
     small = [0.2, 0.3, 0.4, 0.5, 0.55]
-    large = [0.25, 0.35, 0.6, 0.7, 0.8]
+    large = [0.25, 0.35, 0.6, 0.7, 0.5]
     x1, x2 = (large, small) if which == "x1" else (small, large)
-    assert largest_stable(SCAN, sndr, x1, x2, 0.6) == -8.0
-    assert largest_stable(SCAN[::-1], sndr[::-1], x1[::-1], x2[::-1], 0.6) == -8.0
+    verdicts = [stable(a, b, 0.6, -0.5, amplitude) for a, b, amplitude in zip(x1, x2, SCAN)]
+    assert verdicts == [True, True, False, False, True]
+    assert largest_stable(SCAN, verdicts) == -8.0
+    assert largest_stable(SCAN[::-1], verdicts[::-1]) == -8.0
 
 
-def test_dip_between_neighbours_does_not_stop_the_scan():
-    # A tonal floor dips by 1.2 dB at -7 dBFS, but every step still rises over 3 dB until -5 dBFS falls.
-    amplitudes = [-12.0, -11.0, -10.0, -9.0, -8.0, -7.0, -6.0, -5.0]
-    sndr = [66.0, 67.0, 68.0, 69.0, 70.0, 68.8, 72.0, 64.0]
-    peaks = [0.2] * 8
-    assert largest_stable(amplitudes, sndr, peaks, peaks, 0.6) == -6.0
-    assert largest_stable(amplitudes[::-1], sndr[::-1], peaks, peaks, 0.6) == -6.0
+def test_overload_beyond_what_the_tone_asks_is_unstable():
+    # Up to full scale a tone asks no overload; at +1 dBFS its peak lies 0.427 threshold spacings past
+    # the outer DAC level.
+    assert tone_overload_steps(-1.0) == 0.0
+    assert tone_overload_steps(1.0) == pytest.approx((0.8 * 10 ** (1 / 20) - 0.8) / (2 * STEP))
+    assert stable(0.2, 0.2, 0.6, 0.0, -1.0)
+    assert not stable(0.2, 0.2, 0.6, 0.1, -1.0)
+    assert stable(0.2, 0.2, 0.6, 0.4, 1.0)
+    assert not stable(0.2, 0.2, 0.6, 0.5, 1.0)
+    with pytest.raises(ValueError):
+        stable(0.2, float("nan"), 0.6, 0.0, -1.0)
+
+
+def test_overload_counts_threshold_spacings_past_the_range():
+    loop = from_blocks(nominal_figures())
+    edge = 4 * STEP   # one spacing past the top threshold, half a spacing past the top level
+    assert overload_steps(loop, [0.0, edge]) == pytest.approx(0.0)
+    assert overload_steps(loop, [-edge - 0.5 * STEP, 0.1]) == pytest.approx(0.5)
+    assert overload_steps(loop, [-0.1, 0.1]) < 0
+    with pytest.raises(ValueError):
+        overload_steps(loop, [])
 
 
 def test_scan_that_fails_at_once_is_minus_infinity():
-    assert largest_stable([-9.0, -8.0], [70.0, 71.0], [0.7, 0.7], [0.1, 0.1], 0.6) == -math.inf
+    assert largest_stable([-9.0, -8.0], [False, True]) == -math.inf
 
 
-def test_scan_with_repeated_or_missing_values_fails():
+def test_scan_with_repeated_or_missing_amplitudes_fails():
     with pytest.raises(ValueError):
-        largest_stable([-9.0, -9.0], [70.0, 71.0], [0.1, 0.1], [0.1, 0.1], 0.6)
+        largest_stable([-9.0, -9.0], [True, True])
     with pytest.raises(ValueError):
-        largest_stable([-9.0, -8.0], [70.0, float("nan")], [0.1, 0.1], [0.1, 0.1], 0.6)
+        largest_stable([-9.0, float("nan")], [True, True])
     with pytest.raises(ValueError):
-        largest_stable([], [], [], [], 0.6)
+        largest_stable([], [])
+
+
+def test_tone_above_full_scale_makes_the_loop_unstable():
+    # The same loop holds a -1 dBFS tone with both integrators far inside the swing, while at +3 dBFS
+    # the integrators run to their swing: the record is cut short and fails.
+    loop = from_blocks(budget_figures())
+    held = stability_record(loop, -1.0, seed=1)
+    assert held["stable"] and max(held["x1_peak_v"], held["x2_peak_v"]) < 0.5 * 0.6
+    lost = stability_record(loop, 3.0, seed=1)
+    assert not lost["stable"]
+    assert max(lost["x1_peak_v"], lost["x2_peak_v"]) == pytest.approx(0.6)
+
+
+def test_mismatch_harmonic_does_not_lower_the_largest_stable_tone():
+    # Unit 3 at 1 % high adds a harmonic that grows with the tone, so the SNDR falls from -12 to -9 dBFS
+    # (59.9 to 58.5 dB), where a scan on the rising SNDR stopped. The loop is as stable as with equal units.
+    equal = from_blocks(budget_figures())
+    figures = budget_figures()
+    figures["dac_unit_a"] = [unit * (1.01 if i == 3 else 1.0) for i, unit in enumerate(figures["dac_unit_a"])]
+    mismatched = from_blocks(figures)
+    sndr = [tone_record(mismatched, amplitude, seed=1, periods=8)["sndr_db"] for amplitude in (-12.0, -9.0)]
+    assert sndr[1] < sndr[0]
+    assert msa_dbfs(mismatched, seed=1) == msa_dbfs(equal, seed=1) == -1.0
 
 
 # ---- DC INPUT ESTIMATE ----
@@ -248,6 +289,92 @@ def test_dc_estimate_with_noise_stays_within_budget():
     estimates = [dc_input_estimate(loop, 0.4, seed) for seed in range(3)]
     assert max(abs(value - 0.4) for value in estimates) < 1e-3
     assert len(set(estimates)) == 3
+
+
+# ---- DAC UNITS: OFFSET AND COMMON NOISE ----
+
+UNEQUAL = (1.02, 1.01, 1.03, 1.0, 0.99, 0.98, 0.97)   # mid-scale error I0 + I1 + I2 - I4 - I5 - I6 = 0.12 units
+
+
+@pytest.mark.parametrize("vin", [0.0, 0.2])
+def test_offset_with_unequal_units_meets_the_charge_balance(vin):
+    # A static current of 0.3 % of a unit enters INT1 besides the DAC. The loop-filter run's net current
+    # at each code is that current less the DAC's own, units on less units off. On average the DAC
+    # returns each period the charge that the input and the static current bring, so the mean DAC level,
+    # with INT1's charge change added, is the input plus R_in times the static current. Counting the
+    # units' mid-scale error in the offset as well would move it by 0.12 units, about 14 mV.
+    figures = near_ideal()
+    rin = figures["rin_ohm"]
+    unit = 0.8 / (7 * rin)
+    units = [unit * factor for factor in UNEQUAL]
+    static = 0.003 * unit
+
+    def net(code):
+        return static - (sum(units[:code]) - sum(units[code:]))
+
+    offset = input_offset(net(3), net(4), units, rin)
+    assert offset == pytest.approx(rin * static, rel=1e-9)
+    figures.update(dac_unit_a=units, input_offset_v=offset)
+    loop = from_blocks(figures)
+
+    first, count = 100, 20000
+    run = simulate(loop, np.full(first + count + 1, vin), seed=0)
+    step = run.charge_step(first, count, loop.figures)
+    balance = input_estimate(run.dac_volts[first:first + count], step)
+    assert balance == pytest.approx(vin + rin * static, abs=2e-6)
+
+
+def test_codes_read_the_offset_that_the_net_currents_give():
+    # At zero input the loop toggles between codes 3 and 4, and the codes, read at the nominal levels,
+    # give the offset that the net currents at those codes give, mid-scale error included, once.
+    figures = near_ideal()
+    rin = figures["rin_ohm"]
+    unit = 0.8 / (7 * rin)
+    units = [unit * factor for factor in UNEQUAL]
+    static = 0.003 * unit
+    net3 = static - (sum(units[:3]) - sum(units[3:]))
+    net4 = static - (sum(units[:4]) - sum(units[4:]))
+    figures.update(dac_unit_a=units, input_offset_v=input_offset(net3, net4, units, rin))
+    loop = from_blocks(figures)
+    run = simulate(loop, np.zeros(2 * 10 ** 4 + 1), seed=0)
+    assert set(run.codes[100:]) == {3, 4}
+    assert dc_input_estimate(loop, 0.0, seed=0, count=2 * 10 ** 4 - 100) == pytest.approx(
+        measured_offset(net3, net4), abs=2e-6)
+
+
+def in_band_noise(volts, step=0.0):
+    """In-band rms of a coherent record with the tone's bin left out."""
+    count = volts.size
+    spectrum = np.abs(np.fft.rfft(corrected(volts, step))) ** 2 * 2 / count ** 2
+    bins = np.fft.rfftfreq(count, PERIOD)
+    return math.sqrt(spectrum[(bins >= BAND_HZ[0]) & (bins <= BAND_HZ[1]) & (np.abs(bins - 1e3) > 1)].sum())
+
+
+def test_common_noise_grows_with_the_dac_level():
+    # 500 ppm of noise common to every unit. At -6 dBFS the DAC returns levels of about 0.3 V rms, so
+    # 150 uV of that noise enters in band, against 500 ppm of one code step at code 3. The codes carry
+    # it within 10 % of the estimate that the model bench prints.
+    quiet = from_blocks(near_ideal())
+    loop = from_blocks(dict(near_ideal(), dac_common_noise=500e-6))
+    count = 16 * 2560
+    noise = []
+    for model in (quiet, loop):
+        run = simulate(model, tone_input(model, -6.0, 1024 + count + 1), seed=2)
+        step = run.charge_step(1024, count, model.figures)
+        noise.append(in_band_noise(code_volts(run.codes[1024:1024 + count]), step))
+    levels = run.dac_volts[1024:1024 + count]
+    expected = in_band_noise_v(loop, float(np.sqrt(np.mean(levels ** 2))))
+    assert 0.25 < float(np.sqrt(np.mean(levels ** 2))) < 0.35
+    assert math.sqrt(noise[1] ** 2 - noise[0] ** 2) == pytest.approx(expected, rel=0.1)
+    assert expected > 2.5 * 500e-6 * STEP
+
+
+def test_common_noise_leaves_the_other_noise_of_a_seed():
+    figures = budget_figures()
+    tone = tone_input(from_blocks(figures), -6.0, 3000)
+    plain = simulate(from_blocks(figures), tone, seed=4)
+    common = simulate(from_blocks(dict(figures, dac_common_noise=1e-9)), tone, seed=4)
+    assert np.array_equal(plain.codes, common.codes)
 
 
 # ---- NOISE, SEEDS AND SWING ----

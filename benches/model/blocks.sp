@@ -130,9 +130,10 @@ print ycm_v
 print yd_v
 print rin_ohm
 print r2_ohm
-set cm_level = "$&ycm_v"
 
 * DAC UNIT CURRENTS, ONE UNIT AT A TIME INTO IOP
+* Each unit gets an operating point of its own, because a dc sweep, each point started from the one
+* before, moved the unit currents by up to 2e-6 of their value.
 let into_iop = -i(vhold_p)
 set base = "$&into_iop"
 foreach unit 0 1 2 3 4 5 6
@@ -145,21 +146,20 @@ foreach unit 0 1 2 3 4 5 6
   alter vdb$unit dc = $vdd_level
 end
 
-* CAPACITORS
-ac lin 1 1meg 1meg
-let c1_f = abs(i(vprobe_c1_plate))/(2*pi*1e6)
-let c2_f = abs(i(vprobe_c2_plate))/(2*pi*1e6)
-print c1_f
-print c2_f
-
-* SUMMER GAINS, ONE INPUT PAIR AT A TIME
+* CAPACITORS AT 1 MHZ, SUMMER GAIN FROM U AT 1 HZ
 alter @vu_p[acmag] = 0.5
 alter @vu_n[acmag] = -0.5
-ac lin 1 1 1
-let gain_u = real((v(yp) - v(yn)))
+ac lin 3 1 1meg
+let c1_f = abs(i(vprobe_c1_plate)[2])/(2*pi*1e6)
+let c2_f = abs(i(vprobe_c2_plate)[2])/(2*pi*1e6)
+print c1_f
+print c2_f
+let gain_u = real(v(yp)[0] - v(yn)[0])
 print gain_u
 alter @vu_p[acmag] = 0
 alter @vu_n[acmag] = 0
+
+* SUMMER GAIN FROM X2
 alter @vx2_p[acmag] = 0.5
 alter @vx2_n[acmag] = -0.5
 ac lin 1 1 1
@@ -167,14 +167,15 @@ let gain_x2 = real((v(yp) - v(yn)))
 print gain_x2
 alter @vx2_p[acmag] = 0
 alter @vx2_n[acmag] = 0
+
+* SUMMER GAIN AND BANDWIDTH FROM X1
 alter @vx1_p[acmag] = 0.5
 alter @vx1_n[acmag] = -0.5
-ac lin 1 1 1
-let gain_x1 = real((v(yp) - v(yn)))
+ac dec 20 1 1g
+let gain_x1 = real(v(yp)[0] - v(yn)[0])
 print gain_x1
 let edge = gain_x1/sqrt(2)
 set summer_edge = "$&edge"
-ac dec 20 1k 1g
 let summer_mag = abs(v(yp) - v(yn))
 meas ac summer_bw_hz when summer_mag=$summer_edge fall=1
 alter @vx1_p[acmag] = 0
@@ -187,9 +188,6 @@ let stage_density = inoise_total/1e3
 print stage_density
 
 * SAMPLED NOISE OF THE HELD GATES, COMPARATOR 3 TRACKING
-noise v(xquant.xcomparator3.hold_inp, xquant.xcomparator3.hold_inn) vstage_inp dec 10 1 100g
-let held_in_v = onoise_total
-print held_in_v
 noise v(xquant.xcomparator3.hold_refp, xquant.xcomparator3.hold_refn) vstage_inp dec 10 1 100g
 let held_ref_v = onoise_total
 print held_ref_v

@@ -79,11 +79,26 @@ etarget2 x2_target x2n target_level 0 1
 .control
 set num_threads=1
 
+* ONE OPERATING POINT FOR EACH STATE
+* keepopinfo leaves the operating point of every ac run in the plot before it, so the static figures
+* come from the ac runs' own operating points and no plain op repeats one.
+option keepopinfo
+
+* OPEN-LOOP GAINS IN PLACE, CODE 3
+ac dec 10 1 1g
+let ota1_gain = abs((v(x1p) - v(x1n))/(v(vgp) - v(vgn)))
+let ota2_gain = abs((v(x2p) - v(x2n))/(v(xint2.vgp) - v(xint2.vgn)))
+wrdata ota_gain.txt ota1_gain ota2_gain
+let half_gain1 = 0.5 * ota1_gain[30]
+let half_gain2 = 0.5 * ota2_gain[30]
+set half_gain1 = "$&half_gain1"
+set half_gain2 = "$&half_gain2"
+
 * STATIC OFFSET, CODES 3 AND 4
 * The net current that the servo steers between the virtual grounds is what the loop must cancel: it
 * takes the servo current out of VGP and gives it to VGN, so the net current into VGN less that into
 * VGP is twice the servo current.
-op
+setplot previous
 let level = v(vdd)
 set vdd_level = "$&level"
 let net_code3_a = 2 * 20u * tanh(500 * v(servo1))
@@ -99,32 +114,63 @@ print net_code4_a
 alter vd3 dc = 0
 alter vdb3 dc = $vdd_level
 
-* OPEN-LOOP GAINS IN PLACE
-op
-ac dec 10 1 1g
-let ota1_gain = abs((v(x1p) - v(x1n))/(v(vgp) - v(vgn)))
-let ota2_gain = abs((v(x2p) - v(x2n))/(v(xint2.vgp) - v(xint2.vgn)))
-wrdata ota_gain.txt ota1_gain ota2_gain
-
-* INPUT-REFERRED NOISE OF INT1 AND THE DAC
+* INPUT-REFERRED NOISE OF INT1 AND THE DAC AT CODES 3, 0 AND 7
+* Noise common to every unit (bias amplifier, R_b, gate and cascode lines) enters with the DAC level,
+* once at code 3 and seven times at codes 0 and 7, so the three runs separate it from the rest.
 noise v(x1p, x1n) vinp dec 20 0.5 10k
-let input_noise_v = inoise_total
-print input_noise_v
+let noise_code3_v = inoise_total
+print noise_code3_v
+foreach unit 0 1 2
+  alter vd$unit dc = 0
+  alter vdb$unit dc = $vdd_level
+end
+noise v(x1p, x1n) vinp dec 20 0.5 10k
+let noise_code0_v = inoise_total
+print noise_code0_v
+foreach unit 0 1 2 3 4 5 6
+  alter vd$unit dc = $vdd_level
+  alter vdb$unit dc = 0
+end
+noise v(x1p, x1n) vinp dec 20 0.5 10k
+let noise_code7_v = inoise_total
+print noise_code7_v
+foreach unit 3 4 5 6
+  alter vd$unit dc = 0
+  alter vdb$unit dc = $vdd_level
+end
 
 * SWING: OTA GAINS IN PLACE WITH BOTH INTEGRATORS HELD AWAY FROM ZERO
 * The servos hold x1 and x2 at each level in turn; the model clips an integrator where its OTA's gain
-* in place has fallen to half of its gain at zero. The gain still holds 90 % at 1.0 V and has halved by
-* 1.6 V at every corner (1.28 to 1.51 V), so the grid brackets that point with a level to spare.
-foreach level 1.0 1.2 1.4 1.6 1.8 -1.0 -1.2 -1.4 -1.6 -1.8
-  alter vtarget dc = $level
-  op
-  let held_x1 = v(x1p) - v(x1n)
-  let held_x2 = v(x2p) - v(x2n)
-  echo swing_held $level $&held_x1 $&held_x2
-  ac lin 1 1k 1k
-  let held_gain1 = abs((v(x1p) - v(x1n))/(v(vgp) - v(vgn)))
-  let held_gain2 = abs((v(x2p) - v(x2n))/(v(xint2.vgp) - v(xint2.vgn)))
-  echo swing_gain $level $&held_gain1 $&held_gain2
+* in place has fallen to half of its gain at 1 kHz and zero output. That point lies between 1.2 and
+* 1.6 V at every corner (1.28 to 1.51 V), so each side holds 1.4 V first and then only the neighbour
+* that brackets it: 1.2 V where a gain has already halved at 1.4 V, 1.6 V where one has not. A gain
+* that has halved at 1.2 V or still holds at 1.6 V stops the model bench.
+foreach side 1 -1
+  set below = 0
+  set above = 0
+  foreach magnitude 1.4 1.2 1.6
+    if ($magnitude = 1.4) | ($magnitude = 1.2 & $below) | ($magnitude = 1.6 & $above)
+      let target = $side * $magnitude
+      set level = "$&target"
+      alter vtarget dc = $level
+      ac lin 1 1k 1k
+      let held_gain1 = abs((v(x1p) - v(x1n))/(v(vgp) - v(vgn)))
+      let held_gain2 = abs((v(x2p) - v(x2n))/(v(xint2.vgp) - v(xint2.vgn)))
+      set gain1 = "$&held_gain1"
+      set gain2 = "$&held_gain2"
+      setplot previous
+      let held_x1 = v(x1p) - v(x1n)
+      let held_x2 = v(x2p) - v(x2n)
+      echo swing_held $level $&held_x1 $&held_x2
+      echo swing_gain $level $gain1 $gain2
+      if $magnitude = 1.4
+        let halved = ($gain1 lt $half_gain1) | ($gain2 lt $half_gain2)
+        let holding = ($gain1 ge $half_gain1) | ($gain2 ge $half_gain2)
+        set below = "$&halved"
+        set above = "$&holding"
+      end
+    end
+  end
 end
 
 .endc

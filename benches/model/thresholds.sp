@@ -6,7 +6,7 @@
 
 * Decisions near a threshold need node voltages well under a millivolt, which the default reltol of 1e-3 does not give.
 .option reltol=1e-4
-.options klu bypass=1
+.options klu
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}

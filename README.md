@@ -214,25 +214,34 @@ ff_hot) and `make offset-long` (an 800-code offset record at ss_cold).
 
 | Bench | What it runs | Figures read by rows |
 |---|---|---|
-| `ota1`, `ota2`, `summer` | loop gain and CMFB loop gain broken in place with the real networks and loads (ac) | `pm_deg`, `cm_pm_deg`; also `tail_margin_mv`, `gbw_mhz`, `a0_db`, and the summer's `cm_err_mv` against the ladder centre |
-| `summer_wake` | summer waking at PD release with its inputs and outputs starting at VSS (tran) | `ycm_v`, `ydiff_gain_err_pct` |
+| `ota1`, `ota2`, `summer` | loop gain and CMFB loop gain broken in place with the real networks and loads, biased from the real bias block (ac) | `pm_deg`, `cm_pm_deg`; also `tail_margin_mv`, `gbw_mhz`, `a0_db`, and the summer's `cm_err_mv` against the ladder centre |
+| `summer_wake` | summer waking at PD release with its inputs and outputs starting at VSS, the bias block and ladder starting with it (tran) | `ycm_v`, `ydiff_gain_err_pct` |
 | `bias` | regulation loop gain with the DAC gate line as load; start-up after PD and after a supply ramp | `pm_deg`, `settle_us` |
 | `dac` | unit currents of the extracted array into held virtual grounds, 30 mismatch seeds a corner | `dev_pct`; also `dev2_pct` to `dev7_pct` and each stack device's VDS − Vdsat |
-| `ladder_current` | bias block into the real ladder, 30 mismatch seeds a corner | `ilad_err_pct`; also the centre-tap voltage |
-| `quant` | the seven comparators driven through the real summer, the ladder fed by the real bias block, slow ramps across each threshold | `delay_ns`, `thr0_err_mv`, `thr6_err_mv`; also every threshold, `step_mv` and `gain` |
+| `ladder_current` | bias block into the real ladder, 30 mismatch seeds a corner, from the operating point where the loop regulates there and from a start-up transient otherwise | `ilad_err_pct`; also the centre-tap voltage |
+| `quant` | the seven comparators driven through the real summer, the ladder fed by the real bias block, ramps of 0.5 mV a cycle across a ±2 mV window centred on each comparator's tap difference, moved and run again where a threshold lies outside | `delay_ns`, `thr0_err_mv`, `thr6_err_mv`; also every threshold, `step_mv` and `gain` |
 | `driver` | retiming latches and cross-coupled drivers fed by real comparators | `crossing_v` |
-| `wakeup` | whole circuit from PD release with the clock stopped before it | `t_us`, `idd_ma` |
-| `pd` | whole circuit running, then PD high and CLK stopped low | `idd_ua`, and `dv_v` |
-| `offset` | whole circuit at zero input, 200 codes after DV, 5 mismatch seeds | `vos_mv`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `rin_kohm`, `c1_pf` |
-| `dc` (command) | whole circuit at −0.5, 0, +0.5 FS, 200 codes after DV, then the model bench's block runs and the loop model at the same input | `err_pct`, `model_diff_pct`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `model_err_pct` |
-| `model` (command) | block runs at the corner and seed (DAC units of the extracted array, passives, summer gains and bandwidth, OTA gain and GBW in place, thresholds with the real ladder and common mode, `.noise` of the comparator input stage and of the loop filter and DAC), then the loop model | `sndr_db`, `msa_dbfs`; also every block figure |
+| `wakeup` | whole macro from PD release with the clock stopped before it; DOUT against the retiming latches' thermometer code after DV | `t_us`, `idd_ma`, `dout_errors` |
+| `pd` | whole macro running, then PD high and CLK stopped low | `idd_ua`, and `dv_v` |
+| `offset` | modulator at zero input, 200 codes from the 19th edge after the integrators' release, 5 mismatch seeds | `vos_mv`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `rin_kohm`, `c1_pf` |
+| `dc` (command) | modulator at −0.5, 0, +0.5 FS, 200 codes as `offset`, then the model bench's block runs and the loop model at the same input | `err_pct`, `model_diff_pct`, `code_std`, `x1_peak_v`, `x2_peak_v`; also `model_err_pct` |
+| `model` (command) | block runs at the corner and seed (DAC units of the extracted array, passives, summer gains and bandwidth, OTA gain and GBW in place, thresholds with the real ladder and common mode, `.noise` of the comparator input stage, and of the loop filter and DAC at codes 0, 3 and 7), then the loop model | `sndr_db`, `msa_dbfs`, `unit_dev_max_pct`; also every block figure and `tone_noise_uv` |
 | `logic` (command) | self-checking testbench and reset test of the control logic in Icarus, at RTL and on the gate netlist | `failures`, `unknown_outputs` |
 | `flow` (command) | the stock OpenROAD flow for `hoamod_ctrl` on sky130_fd_sc_hd, timed at the slow and fast Liberty with a 5 % derate | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
-| `tone` | whole circuit, −6 dBFS 1 kHz, 2560 coherent codes after DV, typical only | `sndr_db`; also `cpu_s_per_cycle` and the integrator peaks |
+| `tone` | modulator, −6 dBFS 1 kHz, 2560 coherent codes from the 19th edge after the integrators' release, typical only | `sndr_db`; also `cpu_s_per_cycle` and the integrator peaks |
 | `dac_alone` (`signoff/dac_array.toml`) | the extracted array alone with bench biases, 30 seeds a corner | `dev_pct` |
 
-Every whole-circuit deck simulates the control logic as the kit-cell netlist that `make` writes from the
-synthesised gates, so the logic's view is not simplified anywhere.
+The whole-circuit decks simulate two views, and every analog block is transistors with its real loads in
+both:
+
+| View | Benches | What it holds |
+|---|---|---|
+| whole macro (`benches/whole.spice`, `hoamod`) | `wakeup`, `pd`, `make tone-exact` | every block and the control logic as the kit-cell netlist that `make` writes from the synthesised gates, from PD release; codes read from DOUT |
+| modulator (`benches/modulator.spice`, `modulator`) | `tone`, `offset`, `dc`, `make tone-corners`, `make offset-long`, `make overload` | every analog block, the seven retiming latches and drivers and the clock buffers; PD low from the operating point, RST_INT from a kit inverter falling just after the fifth rising edge, as the sequencer releases it; each thermometer output loaded by a kit buffer's gate; codes read from the retiming latches |
+
+Both harnesses use KLU and put breakpoints just after every clock edge; neither uses device bypass or
+loosened tolerances. The `wakeup` bench checks that DOUT carries the latches' code after DV
+(`wakeup_dout`), which is what lets the long records leave the logic out.
 
 The offset, mean code and SNDR are computed by `benches/post.py` with the code in `model/`. Input estimates
 are the plain mean of the codes with the charge that INT1 gained over the record added, which removes the

@@ -265,6 +265,28 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Fix: none needed; the running loop loads OTA1 the same way. The model takes the 1 kHz value, the lower one, across the band.
 - Run: the loop-filter deck of tt seed 1 from the scratch model runs, ac from 1 Hz to 10 kHz, with and without the added capacitors.
 
+### Long records without device bypass
+- Seen: with device bypass and the loose vntol and abstol gone from the whole-circuit harness, the offset deck of the whole macro cost 15.4 minutes of CPU at tt for its 245 cycles, 3.77 s a cycle, on a slower machine running seven other simulations.
+- Cause: every time point evaluates every device, and the kit-cell control logic (about 450 devices) and the wake-up from power-down add time that the records do not need. The records read the loop, not the sequencer.
+- Fix: the tone, offset and mean-code records run the modulator without its control logic (`benches/modulator.spice`). PD is low from the operating point, so the bias block and the common-mode loops start settled; RST_INT comes from a kit inverter and falls just after the fifth rising edge, as the sequencer's flop releases it; and the codes are read from the retiming latches. The first record edge is 19 edges after the release, as the first DV-valid edge is in the whole macro. The whole macro, with its logic, stays in `wakeup` and `pd`, and the wake-up bench compares DOUT with the latches' thermometer code after DV (row `wakeup_dout`). The breakpoints after each clock edge stay (next note).
+- Run: `signoff sim signoff/hoamod.toml offset --corner tt --samples 0` with the breakpoints, 224 cycles, 220 s of CPU (0.98 s a cycle) beside six other simulations: vos −0.025 mV, code spread 0.5, x1 peak 0.111 V; `wakeup` at tt, 0 of 65 DOUT codes differ from the thermometer code.
+
+### Comparator bubbles in the harness without breakpoints
+- Seen: the first modulator harness, without the breakpoint source of the whole-macro harness, gave 55.12 dB for the tt tone and 51.77 dB at ss_cold seed 1, with x1 up to 0.40 and 0.51 V. The tt record held 34 periods in which a comparator stayed low while one above it fired, and the tt offset record ran a limit cycle of period 10 over codes 2 to 5 (x1 at 0.290 V).
+- Cause: without breakpoints the step grew across the start of a decision. The trapezoidal rule then left an SR latch or a retiming latch in the wrong state, as it had flipped kit flip-flops in the whole macro before the breakpoints went in there.
+- Fix: the harness keeps the breakpoint pulse 0.3 to 1.9 ns after every clock edge. The scratch deck "no control logic and no breakpoints" of the cycle-cost table was never checked for bubbles, and its time is not a cost that a correct deck can reach.
+- Run: `signoff sim ... offset --corner tt` before and after: code spread 0.583 and 0.5, codes 2 to 5 and 3 to 4, x1 peak 0.290 and 0.111 V; the tt tone after is in the README.
+
+### Cycle cost without bypass, attempts
+Each attempt ran the offset deck of the modulator at tt, cut to 105 cycles, side by side with the others on a slower machine running seven to eleven simulations, so their CPU times compare with each other only. They ran on the first harness, before its breakpoints were restored (previous note), so they compare solvers on the same decisions and not the decisions themselves.
+- As it stands (KLU, default tolerances): 338 s, 6,487 accepted and 1,130 rejected time points, 37,064 Newton iterations.
+- Without KLU (Sparse 1.3): 502 s with 37,035 iterations and the same codes; x1 at every sampling instant within 7 nV of the KLU run. KLU stays, since it moves no figure.
+- vntol and abstol ten times their defaults: 331 s with 36,386 iterations, within the scatter of the machine, and the last of the 80 codes differed. Dropped, since it buys nothing and moves a code.
+- Gear integration: 468 s, 50,570 iterations and 2,567 rejected time points. Dropped.
+- A clock source with smooth edges and no breakpoints (tanh of a sine, about 1.5 ns edges): 3,701 accepted time points against 6,487, but 50,867 iterations, 407 s. Dropped, because the Newton iterations at the edges grew more than the time points fell.
+- An iteration limit of 40 a time point (itl4): the same 37,064 iterations and time points as at 10, so the rejected points are truncation-error rejections. Dropped.
+- About three quarters of a cycle's time points fall within 10 ns of a clock edge (22 after the rising edge, 24 after the falling edge, of 62), where the seven comparators regenerate and the DAC switches, and 77 % of the time is device evaluation. What is left to cut lies in the circuit, not in the deck.
+
 ### Loop-gain ends out of margin, attempts
 - Seen: with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14 segments), the model's loop-gain sweep, with the swing measured at ss_cold (1.29 V), holds 77 dB and −1 dBFS from 0.8 to 1.5 times the nominal loop gain, but at 1.6 x1 reaches the swing and no tone of the MSA scan holds, and at 0.7 the SNDR stops rising near −7 dBFS. Over seeds 1 to 3 that set holds one of the six end cases at the specification's 68 dB and −3 dBFS.
 - Cause: the half-period DAC delay and the 3-bit quantizer leave a narrow range of the two coefficients that is stable with its integrators inside the swing at 1.6 times and still shapes the noise hard enough at 0.7 times; the first set sat low in k2 for the low end and high in x1 for the top end.

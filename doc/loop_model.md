@@ -17,8 +17,10 @@ retiming latches do. Every figure in this note comes from the model, never from 
   its OTA pulls back in. The summer output is not limited, because the outermost comparators decide the same
   beyond it.
 - Input-referred noise of the loop filter and DAC is an estimate from `.noise`, because ngspice has no
-  periodic noise analysis. It is given as its rms over 0.5 Hz to 10 kHz and added at the input as a seeded
-  sequence, flat by default.
+  periodic noise analysis. It is given as its rms over 0.5 Hz to 10 kHz. The part that every DAC unit
+  shares (bias amplifier, R_b, gate and cascode lines) is fitted apart from `.noise` runs at codes 0, 3 and 7
+  and scales each period's DAC output as a fraction of its level; the rest is added at the input. Both are
+  seeded sequences, flat by default.
 
 ## Block figures
 
@@ -34,8 +36,9 @@ non-numeric figure, on a list that does not hold seven values, and on thresholds
 | `dac_unit_a` | the seven unit currents, A |
 | `thresholds_v` | the seven thresholds at YP − YN, ascending, V |
 | `comparator_noise_v` | comparator noise, rms |
-| `input_noise_v` | in-band input-referred noise of loop filter and DAC, rms (`.noise` estimate) |
-| `input_offset_v` | static input-referred offset of INT1 and the DAC |
+| `input_noise_v` | in-band input-referred noise of loop filter and DAC that does not follow the DAC level, rms (`.noise` estimate) |
+| `dac_common_noise` | in-band noise common to every DAC unit, rms, as a fraction of the DAC level |
+| `input_offset_v` | static input-referred offset of INT1 and the DAC, without the DAC units' own mid-scale error, which the loop takes from `dac_unit_a` |
 | `swing_v` | peak differential linear swing of each integrator output |
 | `vref_v`, `clock_hz` | reference and clock |
 
@@ -49,13 +52,14 @@ The studies below use the budget figures.
 | Function | Figure |
 |---|---|
 | `sndr_db(loop, seed)` | SNDR of a −6 dBFS 1 kHz tone, 40960 coherent codes (160 bins in band) after 1024 codes of settling |
-| `msa_dbfs(loop, seed)` | largest tone on a 1 dB grid from −12 dBFS with x1 and x2 inside the swing and the SNDR still rising, 20480 codes a step |
+| `msa_dbfs(loop, seed)` | largest tone on a 1 dB grid from −12 dBFS up to which the loop is stable, 20480 codes a step |
 | `dc_input_estimate(loop, vin, seed, count=200)` | the dc bench's estimate: 200 codes from the 18th edge after reset, plain mean with INT1's charge change added |
 
-The SNDR is judged to rise when it exceeds the SNDR of the tone 3 dB lower. A weakly shaped loop has a tonal
-floor that can dip by a dB or so between neighbouring steps (1.2 dB at −8 dBFS with the re-centred values
-below at 0.8 times gain), which would otherwise stop the scan far below its overload. Every amplitude runs with
-the same seed, so the input noise is the same sequence at each step.
+A tone is stable when x1 and x2 stay inside the swing and the quantizer input stays inside its no-overload
+range, one threshold spacing past each outer threshold, where the quantization error leaves ±0.8/7 V. A tone
+above full scale asks for overload itself and is allowed that much. The SNDR plays no part, so a DAC
+mismatch harmonic that holds the SNDR flat over the scan does not lower the figure, and a run is cut short as
+soon as an integrator reaches its swing after the settling codes. Every amplitude runs with the same seed.
 
 With the budget figures and the present set, `sndr_db` gives 76.4 and 77.4 dB for seeds 0 and 1 (0.5 to 0.8 s
 of CPU each), and `msa_dbfs` gives −1 dBFS at seed 0 (3.6 s of CPU). Over six seeds the SNDR spreads by
@@ -103,6 +107,21 @@ At seeds 2 and 3 the same sweep gives 73.1 and 74.0 dB and −1 dBFS at 0.7, and
 and 76.2 dB with −1 dBFS, x1 at 1.21 and 1.18 V. The top end is a knife-edge: with the summer's bandwidth
 0.01 % lower (20 MHz times 0.381 in place of 8/21) the seed-1 run at 1.6 reads −7 dBFS in place of −1.
 The corners' 0.78 to 1.28 lie well inside, where x1 peaks at 0.14 to 0.54 V.
+
+The MSA column above was read with the scan's earlier rule, which also asked the SNDR to keep rising. With
+stability judged alone, as `msa_dbfs` now does, the same sweep reads at seeds 1, 2 and 3:
+
+| Scale | 0.70 to 1.00 | 1.10 | 1.20 | 1.28 | 1.40 to 1.60 |
+|---|---|---|---|---|---|
+| MSA (dBFS), seeds 1 / 2 / 3 | −1 / −1 / −1 | −3 / −3 / −3 | −4 / −4 / −4 | −8 / −7 / −9 | −inf at every seed |
+
+From 1.1 times upward the quantizer input leaves its no-overload range before x1 or x2 reaches the swing:
+at 1.4 times x1 peaks at 0.78 V against 1.29 V. The loop's out-of-band gain grows with the loop gain, and
+with it the shaped error that rides on the tone at the quantizer. The model bench at ff_hot (1.28 times)
+reads −4 dBFS at seed 0, where from −3 dBFS the quantizer overloads by 0.43 to 0.53 of a threshold spacing
+while x1 stays at 0.39 to 0.42 V against its 1.49 V swing. That is below the −3 dBFS of `loop_stable`,
+and `loop_stable_corners` stays in `signoff/pending` until the loop gain's spread over the corners is
+narrowed.
 
 With the 0.6 V budget as the swing (`python3 scripts/loop_sweep.py sweep`, seed 1) x1 is held at it from 1.4
 upward, as with the first set, and the loop loses its MSA there:
