@@ -140,7 +140,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
    * - W3
      - The sign-off cost about 390 CPU-minutes, so CI would need over three hours on two cores.
      - major
-     - long records on the modulator without its control logic, which the ``wakeup`` bench checks against DOUT (row ``wakeup_dout``); quantizer thresholds from short windows centred on the ladder taps; ladder current from its operating point once the loop regulates; model block runs merged and the loop model stepped a period at a time. No analog block left transistors. The budgets are not met and stay in ``signoff/pending``
+     - long records on the modulator without its control logic, which the ``wakeup`` bench checks against DOUT (row ``wakeup_dout``); quantizer thresholds from short windows centred on the ladder taps; ladder current from its operating point once the loop regulates; model block runs merged and the loop model stepped a period at a time; the mean-code runs of one corner share one block measurement. A breakpoint pulse with fewer corners cut a third of the time points but put the offset record into a limit cycle, and was dropped (design failures, "Cycle cost without bypass, attempts"). No analog block left transistors. The budgets are not met and stay in ``signoff/pending``
      - the CPU and wall time that ``.ci/run`` prints (README, Results)
    * - W4
      - In each DAC unit the drain-end devices carry about 70 % of the current's sensitivity to threshold, and the drain halves stand in a pattern that is not symmetric about the array centre, so a linear gradient leaves each unit a systematic error.

@@ -496,10 +496,10 @@ def tone_input(loop, amplitude_dbfs, count, frequency=TONE_HZ, phase=0.3):
     return FULL_SCALE * 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * frequency * time + phase)
 
 
-def tone_record(loop, amplitude_dbfs, seed, periods=TONE_PERIODS):
+def tone_record(loop, amplitude_dbfs, seed, periods=TONE_PERIODS, phase=0.3):
     """SNDR, harmonics, integrator peaks and the stability verdict of a coherent record of a 1 kHz tone."""
     record = int(round(periods * loop.figures["clock_hz"] / TONE_HZ))
-    run = simulate(loop, tone_input(loop, amplitude_dbfs, SETTLE_CODES + record + 1), seed)
+    run = simulate(loop, tone_input(loop, amplitude_dbfs, SETTLE_CODES + record + 1, phase=phase), seed)
     codes = run.codes[SETTLE_CODES:SETTLE_CODES + record]
     step = run.charge_step(SETTLE_CODES, record, loop.figures)
     volts = code_volts(codes)

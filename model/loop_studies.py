@@ -34,6 +34,14 @@ def gain_sweep(figures, scales, seed, with_msa=True):
     return rows
 
 
+def record_scatter(loop, phases, periods, seed=1):
+    """SNDR of one short coherent record of the -6 dBFS tone at each start phase of the tone. A record of
+    2560 codes holds ten bins in band, nine of them noise, so one record's SNDR moves with the path that
+    the quantization error takes, which the start phase, or any other small change of the loop's path,
+    draws afresh."""
+    return [tone_record(loop, -6.0, seed, periods=periods, phase=float(phase))["sndr_db"] for phase in phases]
+
+
 def sndr_curve(loop, amplitudes_dbfs, seed):
     """SNDR and integrator peaks against the amplitude of the 1 kHz tone, one record an amplitude."""
     curve = []

@@ -4,6 +4,7 @@ printed as tables."""
 
 import argparse
 import itertools
+import json
 import math
 import os
 import sys
@@ -12,8 +13,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.loop import budget_figures, from_blocks, msa_dbfs, tone_record  # noqa: E402
-from model.loop_studies import gain_sweep, overload_recovery, scaled_figures  # noqa: E402
+from model.loop import TONE_HZ, budget_figures, from_blocks, msa_dbfs, tone_record  # noqa: E402
+from model.loop_studies import gain_sweep, overload_recovery, record_scatter, scaled_figures  # noqa: E402
 
 SCALES = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.28, 1.4, 1.5, 1.6)
 OVERLOAD_SCALES = (0.7, 0.8, 1.0, 1.28, 1.4)
@@ -172,6 +173,25 @@ def overload_table(name, seed, scales, swing_v=None):
     print()
 
 
+RECORD_CODES = 2560   # the tone row's record
+
+
+def records_table(figures_path, count, seed):
+    """SNDR of the noise-free model over one 2560-code record, as the tone row reads it, at `count` start
+    phases of the tone, on the block figures that a model bench run wrote (figures.json)."""
+    figures = json.loads(Path(figures_path).read_text())
+    quiet = from_blocks(dict(figures, comparator_noise_v=0.0, input_noise_v=0.0, dac_common_noise=0.0))
+    periods = RECORD_CODES * TONE_HZ / figures["clock_hz"]
+    phases = [2 * math.pi * index / count for index in range(count)]
+    values = sorted(record_scatter(quiet, phases, periods, seed))
+    print(f"Noise-free model on {figures_path}, {RECORD_CODES} codes, {count} start phases, seed {seed}")
+    print("SNDR (dB): " + ", ".join(f"{value:.2f}" for value in values))
+    mean = sum(values) / count
+    deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
+    print(f"least {values[0]:.2f}, median {values[count // 2]:.2f}, greatest {values[-1]:.2f}, "
+          f"mean {mean:.2f}, standard deviation {deviation:.2f} dB")
+
+
 def cpu_seconds():
     used = os.times()
     return used.user + used.system + used.children_user + used.children_system
@@ -179,7 +199,7 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("study", choices=["sweep", "overload", "search", "segments"])
+    parser.add_argument("study", choices=["sweep", "overload", "search", "segments", "records"])
     parser.add_argument("--coefficients", choices=["nominal", *OTHER_SETS], default="nominal")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--scales", type=float, nargs="+")
@@ -189,6 +209,8 @@ def main():
     parser.add_argument("--rc1", type=int, nargs="+", default=[7, 8], help="R_c1 of segments, in 20 kOhm segments")
     parser.add_argument("--rc2", type=int, nargs="+", default=[9, 10, 11], help="R_c2 of segments, in 20 kOhm segments")
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3], help="seeds of segments")
+    parser.add_argument("--figures", help="records: figures.json of a model bench run")
+    parser.add_argument("--count", type=int, default=64, help="records: start phases of the tone")
     arguments = parser.parse_args()
     start = cpu_seconds()
     if arguments.study == "sweep":
@@ -202,6 +224,10 @@ def main():
             parser.error("segments needs --swing, the swing measured in place")
         segments_table(arguments.c1_pf, arguments.rc1, arguments.rc2, arguments.seeds,
                        arguments.scales or (0.7, 1.6), arguments.swing, arguments.workers)
+    elif arguments.study == "records":
+        if arguments.figures is None:
+            parser.error("records needs --figures, the block figures of a model bench run")
+        records_table(arguments.figures, arguments.count, arguments.seed)
     else:
         overload_table(arguments.coefficients, arguments.seed, arguments.scales or OVERLOAD_SCALES, arguments.swing)
     print(f"CPU time {cpu_seconds() - start:.1f} s, worker processes included")

@@ -12,7 +12,7 @@ from model.loop import (
     budget_figures, dc_input_estimate, from_blocks, in_band_noise_v, largest_stable, msa_dbfs, noise_sequence,
     nominal_figures, overload_steps, simulate, stability_record, stable, state_matrices, tone_input,
     tone_overload_steps, tone_record)
-from model.loop_studies import overload_recovery, scaled_figures
+from model.loop_studies import overload_recovery, record_scatter, scaled_figures
 from model.spectrum import BAND_HZ, corrected, input_estimate
 
 CASES = Path(__file__).parent / "cases"
@@ -406,3 +406,14 @@ def test_overload_holds_the_integrators_at_their_swing_and_recovers():
     assert result["x1_peak_overload_v"] == pytest.approx(0.6)
     assert result["x2_peak_overload_v"] == pytest.approx(0.6)
     assert result["state_cycles"] < 50
+
+
+def test_one_short_record_scatters_with_the_tone_phase():
+    """A 2560-code record holds nine noise bins in band, so its SNDR moves by decibels with the start
+    phase of the tone."""
+    figures = dict(nominal_figures(), comparator_noise_v=0.0, input_noise_v=0.0)
+    quiet = from_blocks(figures)
+    phases = [2 * math.pi * index / 8 for index in range(8)]
+    short = record_scatter(quiet, phases, periods=1)
+    assert all(math.isfinite(value) for value in short)
+    assert max(short) - min(short) > 2.0

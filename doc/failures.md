@@ -278,7 +278,7 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Run: `signoff sim ... offset --corner tt` before and after: code spread 0.583 and 0.5, codes 2 to 5 and 3 to 4, x1 peak 0.290 and 0.111 V; the tt tone after is in the README.
 
 ### Cycle cost without bypass, attempts
-Each attempt ran the offset deck of the modulator at tt, cut to 105 cycles, side by side with the others on a slower machine running seven to eleven simulations, so their CPU times compare with each other only. They ran on the first harness, before its breakpoints were restored (previous note), so they compare solvers on the same decisions and not the decisions themselves.
+Each attempt ran the offset deck of the modulator at tt, cut to 105 cycles, side by side with the others on a slower machine running seven to eleven simulations, so their CPU times compare with each other only. They ran on the first harness, before its breakpoints were restored (previous note), so they compare solvers on the same decisions and not the decisions themselves. The last two items ran on the present harness and say so.
 - As it stands (KLU, default tolerances): 338 s, 6,487 accepted and 1,130 rejected time points, 37,064 Newton iterations.
 - Without KLU (Sparse 1.3): 502 s with 37,035 iterations and the same codes; x1 at every sampling instant within 7 nV of the KLU run. KLU stays, since it moves no figure.
 - vntol and abstol ten times their defaults: 331 s with 36,386 iterations, within the scatter of the machine, and the last of the 80 codes differed. Dropped, since it buys nothing and moves a code.
@@ -286,6 +286,8 @@ Each attempt ran the offset deck of the modulator at tt, cut to 105 cycles, side
 - A clock source with smooth edges and no breakpoints (tanh of a sine, about 1.5 ns edges): 3,701 accepted time points against 6,487, but 50,867 iterations, 407 s. Dropped, because the Newton iterations at the edges grew more than the time points fell.
 - An iteration limit of 40 a time point (itl4): the same 37,064 iterations and time points as at 10, so the rejected points are truncation-error rejections. Dropped.
 - About three quarters of a cycle's time points fall within 10 ns of a clock edge (22 after the rising edge, 24 after the falling edge, of 62), where the seven comparators regenerate and the DAC switches, and 77 % of the time is device evaluation. What is left to cut lies in the circuit, not in the deck.
+- On the present harness, with its breakpoints: the offset deck at tt cut to 64 cycles ran 82.6 s of transient CPU time alone on the machine and 105.3 s beside five other simulations, 6,241 accepted time points and 27,768 Newton iterations, 73 % of the time in device evaluation. A third of a cycle's 96 time points fall within 2 ns after the rising edge and two fifths within 3 ns after the falling edge.
+- A breakpoint pulse with one corner 0.3 ns after each clock edge and one mid-phase (a triangle), in place of the four corners 0.3 to 1.9 ns after each edge: 4,027 time points and 79.4 s against 6,241 and 105.3 s side by side, with the corner 1 ns after the edge instead 4,033 and 83.5 s. The full 200-code offset record at tt then fell into the period-10 limit cycle of the harness without breakpoints: codes 2 to 5, code spread 0.583, x1 peak 0.290 V and one bubble, against codes 3 and 4, 0.5 and 0.111 V with the four corners. Dropped: the decisions need the short steps that the four corners force.
 
 ### Loop-gain ends out of margin, attempts
 - Seen: with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14 segments), the model's loop-gain sweep, with the swing measured at ss_cold (1.29 V), holds 77 dB and −1 dBFS from 0.8 to 1.5 times the nominal loop gain, but at 1.6 x1 reaches the swing and no tone of the MSA scan holds, and at 0.7 the SNDR stops rising near −7 dBFS. Over seeds 1 to 3 that set holds one of the six end cases at the specification's 68 dB and −3 dBFS.
