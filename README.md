@@ -243,6 +243,15 @@ Both harnesses use KLU and put breakpoints just after every clock edge; neither 
 loosened tolerances. The `wakeup` bench checks that DOUT carries the latches' code after DV
 (`wakeup_dout`), which is what lets the long records leave the logic out.
 
+Two simulator options stay in CI decks. Each ran once with it and once without, side by side at tt on
+2026-12-25 at commit e04becc (scratch copies, `signoff sim ... --corner tt --samples 0`, five to eleven
+simulations on the machine):
+
+| Option | Decks | With it | Without it | Also |
+|---|---|---|---|---|
+| `.options klu` | `modulator.spice`, `whole.spice`, `dac_charge.sp`, `model/thresholds.sp` | `offset`: vos −0.025 mV, code spread 0.5, x1 peak 0.111 V, 371 s of transient CPU | Sparse 1.3: vos 0.054 mV, code spread 0.5, x1 peak 0.1145 V, 584 s | the 0.079 mV between them is far inside the offset's spread between seeds (the `offset` row's samples in the Results); the codes themselves differ from the first recorded edge, as they do for any change of the time steps, because the zero-input limit cycle takes its phase from the last bits of the solution |
+| `.option reltol=1e-4` | `quant.sp`, `model/thresholds.sp` | `quant`: thr0 and thr6 errors 2.849 and −2.904 mV, delay 1.95 ns; `model`: thresholds ±342.357, ±228.571, ±114.286 and 0 mV, SNDR 80.5606 dB | default 1e-3: 2.809 and −2.356 mV, thr3 and thr4 1.0 mV lower, 1.82 ns; `model`: thr1 and thr5 0.5 mV in, 79.9688 dB | with 1e-5: 2.861 and −2.910 mV, 1.97 ns, every other threshold within 0.003 mV; `model` identical to 1e-4, 80.5606 dB. The tighter setting is what the figures converge to, so it stays |
+
 The offset, mean code and SNDR are computed by `benches/post.py` with the code in `model/`. Input estimates
 are the plain mean of the codes with the charge that INT1 gained over the record added, which removes the
 truncation error of a short record. The charge is converted with R_in and C1 as a spare copy of each measures
