@@ -12,8 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.codes import (  # noqa: E402
-    BITS, THERMOMETER, RecordError, code_spread, code_volts, codes_from_thermometer, codes_from_waves,
-    read_echoed, read_record, sample)
+    BITS, LOOP_STATES, THERMOMETER, RecordError, code_spread, code_volts, codes_from_thermometer,
+    codes_from_waves, read_echoed, read_record, sample)
 from model.settling import (  # noqa: E402
     final_level, first_rise, period_means, period_peaks, recovery_cycles, settle_time, wake_time)
 from model.spectrum import in_band_sndr, input_estimate, volt_samples  # noqa: E402
@@ -21,7 +21,6 @@ from model.spectrum import in_band_sndr, input_estimate, volt_samples  # noqa: E
 CLOCK_HZ = 2.56e6
 PERIOD = 1 / CLOCK_HZ
 FULL_SCALE_PP = 1.6
-LOOP_STATES = ("x1p", "x1n", "x2p", "x2n")
 # Records of the whole macro hold DOUT; those of the modulator without its control logic hold the
 # thermometer outputs of the retiming latches.
 READERS = {"dout": (BITS, codes_from_waves), "thermometer": (THERMOMETER, codes_from_thermometer)}

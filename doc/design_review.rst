@@ -41,7 +41,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - PMOS steering switches leave under 0.54 V for source and cascode at ss_cold and 1.7 V.
      - blocker
      - NMOS units and low-Vt NMOS switches below the 0.9 V virtual ground
-     - ``dac`` bench prints every stack device's VDS − Vdsat; crossing run ss, −20 °C, 1.7 V, res low (``make crossings``, recorded in ``doc/crossings.md``)
+     - ``dac`` bench prints every stack device's VDS − Vdsat; crossing run ss, −20 °C, 1.7 V, res low (``make crossings``, Crossing corners)
    * - R6
      - A unit-sized mirror slews the 57 to 100 pF gate line for 10 to 16 µs, so the integrators are released with the DAC far off.
      - blocker
@@ -66,7 +66,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - The locked corners miss the resistor extremes (res low at −20 °C, res high at 70 °C), which move the bias currents by 1.32 times.
      - minor
      - crossing runs of every block bench, once outside CI
-     - crossing runs of every block bench (``make crossings``, recorded in ``doc/crossings.md``). The first answer, every row met at both crossings, did not hold for the amplifiers, whose benches then ran at a fixed 10 µA (W1). Run again with the amplifiers biased from the bias block: every row met at both crossings, the summer's tail margin down to 50 mV at ``ss_cold_rlow``
+     - crossing runs of every block bench (``make crossings``, Crossing corners, Results). The first answer, every row met at both crossings, did not hold for the amplifiers, whose benches then ran at a fixed 10 µA (W1). Run again at commit 5e96342 with the amplifiers biased from the bias block: 15 of 15 rows met at both crossings, the summer's tail margin down to 50 mV at ``ss_cold_rlow``
    * - R11
      - The input resistance is 2·(R_in ∥ R_u), each DAC side swings ±3.5·Iu, the summer reaches ±0.225 V a side at ff_hot, and PMOS-source flicker exceeded the DAC noise share.
      - minor
@@ -125,23 +125,23 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
    * - M4
      - The transistor tone at tt fell from 88.54 dB to 73.78 dB between two CI runs, with a flat in-band floor near −87 dBFS that the model at the same corner did not show.
      - major
-     - cause found in the simulation, not the circuit: device bypass, added to the whole-circuit harness to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge each period, against 0.00006 % without it. CI keeps bypass because the tone without it does not fit CI's time; the tone row's figure is a lower bound of the circuit's, and ``make tone-exact`` runs the same deck without bypass
+     - cause found in the simulation, not the circuit: device bypass, added to the whole-circuit harness to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge each period, against 0.00006 % without it. CI kept bypass at first, because the tone without it did not fit CI's time; from commit e04becc no CI deck uses it (W2)
      - ``make dac-charge`` (``bypass_residue_pct`` 0.21187, ``exact_residue_pct`` 6.18e-05); ``make tone-exact``: 86.72 dB at tt with the first loop set, 86.76 dB with the present set at commit b60638f
    * - W1
      - The ``ota1``, ``ota2``, ``summer`` and ``summer_wake`` benches biased their amplifier from an ideal 10 µA at every corner, while the circuit gives 4.375·Iu, which follows VREF over res_high_po, so the margins and the crossing runs were read at the wrong current.
      - major
      - the four benches take their current from the real bias block, with the DAC array on its gate lines, the real ladder and copies of the other amplifiers' bias diodes; the copies in the ``dac``, ``bias`` and ``ladder_current`` benches were w = 4 µm against the amplifiers' 8 µm and now match them. The bias current is 10.18, 9.10 and 11.67 µA at tt, ss_cold and ff_hot, and 12.05 and 8.70 µA at the two crossings. R10 is answered again above
-     - the OTA and summer rows at every corner; ``make crossings`` again (``doc/crossings.md``): every row met at both crossings, with the tail margins of ota1, ota2 and ota_sum at 119, 97 and 50 mV at ``ss_cold_rlow``, against 138, 116 and 69 mV at ``ss_cold``
+     - the OTA and summer rows at every corner in the CI run of commit 5e96342; ``make crossings`` again at that commit (Crossing corners, Results): 15 of 15 rows met at both crossings, with the tail margins of ota1, ota2 and ota_sum at 119, 97 and 50 mV at ``ss_cold_rlow``, against 138, 116 and 69 mV at ``ss_cold``
    * - W2
      - The ``tone`` row read 72.74 dB because its deck ran with device bypass, while the same circuit without it read 86.76 dB.
      - major
      - no CI deck uses device bypass or loosened tolerances: the whole-circuit harnesses and the model's threshold run lost them. KLU stays, shown against Sparse on the same deck with the same codes; the breakpoints after every clock edge stay, because without them the comparators and latches bubbled (design failures, "Comparator bubbles in the harness without breakpoints")
-     - the ``tone`` row of the CI run against ``make tone-exact`` at the same circuit (README, Results)
+     - the ``tone`` row of the CI run of commit 5e96342, 83.85 dB, against ``make tone-exact`` at the same commit, 91.54 dB. The 7.69 dB between them is larger than the 1 dB asked for. It lies within the scatter of one 2560-code record: the noise-free model over 64 start phases of the tone reads 81.44 to 93.10 dB, with both records' bin shapes among its records, and 7.6 % of its pairs differ by as much (design failures, "Tone row 7.7 dB below the whole macro"). Recorded as a design failure; two scratch runs of the modulator tone test the solver's step control. The options that stay, KLU and the quantizer's reltol, each ran with and without them (README, Benches)
    * - W3
      - The sign-off cost about 390 CPU-minutes, so CI would need over three hours on two cores.
      - major
      - long records on the modulator without its control logic, which the ``wakeup`` bench checks against DOUT (row ``wakeup_dout``); quantizer thresholds from short windows centred on the ladder taps; ladder current from its operating point once the loop regulates; model block runs merged and the loop model stepped a period at a time; the mean-code runs of one corner share one block measurement. A breakpoint pulse with fewer corners cut a third of the time points but put the offset record into a limit cycle, and was dropped (design failures, "Cycle cost without bypass, attempts"). No analog block left transistors. The budgets are not met and stay in ``signoff/pending``
-     - the CPU and wall time that ``.ci/run`` prints (README, Results)
+     - the CPU and wall time that ``.ci/run`` prints: 251.1 CPU-minutes of sign-off and 51 min 29 s of CI on 8 cores in the CI run of commit 5e96342, against 388.0 and 64 min 27 s for commit d9e607c, both still over budget; the old and new decks give the same offsets on one die (within 0.026 mV), mean codes (within 0.006 %FS) and tone up to the record's scatter (README, Results)
    * - W4
      - In each DAC unit the drain-end devices carry about 70 % of the current's sensitivity to threshold, and the drain halves stand in a pattern that is not symmetric about the array centre, so a linear gradient leaves each unit a systematic error.
      - moderate
@@ -170,5 +170,5 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
    * - W9
      - The runs outside CI described the first loop set and ran with device bypass.
      - minor
-     - each was run again with the present circuit and no bypass
-     - ``make tone-corners``, ``make offset-long``, ``make overload``, ``make dac-charge`` and ``make crossings`` (README, Runs outside CI)
+     - each was run again with the present circuit and no bypass: the tone at ss_cold gave 82.44 and 78.98 dB and at ff_hot 87.34 and 81.16 dB, all above 68 dB; the 200- and 800-code offsets at ss_cold agree within 0.005 mV; the overload case recovered within 16 cycles; the DAC's charge left 0.00143 % of a code step rms, and 0.184 % with device bypass. No run failed
+     - ``make tone-corners``, ``make overload`` (commit e04becc, the same circuit), ``make offset-long``, ``make dac-charge``, ``make crossings`` and ``make tone-exact`` (commit 5e96342), in README, Runs outside CI

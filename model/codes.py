@@ -10,6 +10,8 @@ FULL_SCALE = 0.8   # volts differential peak
 LEVELS = 8
 BITS = ("dout2", "dout1", "dout0")
 THERMOMETER = ("t0", "t1", "t2", "t3", "t4", "t5", "t6")
+# Integrator outputs that every long record carries after its code columns.
+LOOP_STATES = ("x1p", "x1n", "x2p", "x2n")
 
 
 class RecordError(ValueError):

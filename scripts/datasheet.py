@@ -16,8 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import loop  # noqa: E402
 from model.loop_studies import sndr_curve  # noqa: E402
-from model.codes import (BITS, THERMOMETER, code_volts, codes_from_thermometer, codes_from_waves,  # noqa: E402
-                         read_echoed, read_record)
+from model.codes import (BITS, LOOP_STATES, THERMOMETER, code_volts, codes_from_thermometer,  # noqa: E402
+                         codes_from_waves, read_echoed, read_record)
 from model.settling import period_means  # noqa: E402
 
 CLOCK_HZ = 2.56e6
@@ -41,15 +41,25 @@ def spectrum_dbfs(volts):
 
 
 def model_figures(run, corner="tt"):
+    """Block figures of the model bench at the corner without mismatch. The sign-off runs the model bench
+    at mismatch seeds only, so they come from the mean-code bench, which measures them once a corner and
+    names the file in each run folder's blocks_shared.txt; a model run without mismatch is taken first."""
     path = run / "spec" / "model" / corner / "figures.json"
-    if not path.is_file():
-        raise SystemExit(f"{path}: no block figures of the model bench")
-    return json.loads(path.read_text())
+    if path.is_file():
+        return json.loads(path.read_text())
+    notes = sorted((run / "spec" / "dc").glob(f"{corner}_vin_fs_*/blocks_shared.txt"))
+    if not notes:
+        raise SystemExit(f"{run}: no block figures at {corner}, neither {path} nor a dc run's blocks_shared.txt")
+    line = notes[0].read_text().strip()
+    shared = Path(line.split()[-1])
+    if not line.startswith("block figures") or shared.name != "figures.json" or not shared.is_file():
+        raise SystemExit(f"{notes[0]}: cannot read the block figures it names: {line!r}")
+    return json.loads(shared.read_text())
 
 
 def tone_spectrum(folder, bench, vdd=1.8):
     bits, reader, first_edge = TONE_RECORDS[bench]
-    time, waves = read_record(folder / "record.txt", bits)
+    time, waves = read_record(folder / "record.txt", bits + LOOP_STATES)
     codes = reader(time, waves, vdd, first_edge, PERIOD, TONE_COUNT)
     return spectrum_dbfs(code_volts(codes))
 

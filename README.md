@@ -21,120 +21,149 @@ fixed, checked time. There is no dynamic element matching, so the DAC's unit mat
 
 ## Results
 
-The table below is the sign-off of the CI run on a clean clone of commit b60638f (2026-12-24), with the
-re-centred loop (C1 of 13 pF, R_c1 and R_c2 of 8 and 10 segments), an empty HOME and nothing else running on
-the machine. Both configurations ended SIGNOFF PASS: every one of the 36 rows of `signoff/hoamod.toml` was
-met, among them the transistor `tone` at 72.74 dB, `sndr` 73.53 to 82.42 dB over the 30 model runs and
-`loop_stable` −1 dBFS at every corner, and the offset stretch row is met as well (−0.81 to 1.08 mV). Every
-planted fault was caught (the OTA1 Miller capacitor by `ota1_pm`, a DAC unit stack one device short in the
-layout by `loop_stable`, the synchroniser cleared on the clock by `logic_bench`, and the array's row link by
-LVS), and the 134 unit tests passed. The sign-off took 3859 s of wall time and 388.0 CPU-minutes on 8 cores,
-and CI 64 min 27 s in all; the tone run alone took about 61 minutes, at 1.408 s of CPU a cycle. The project's
-budgets of CI time and of a whole-circuit cycle's cost are not met, and the top end of the model's loop-gain
-sweep is still a knife-edge; these three stay in `signoff/pending`, which CI prints.
+The table below is the sign-off of the CI run on a clean clone of commit 5e96342 (2026-12-25), with an empty
+HOME. `make tone-exact` ran beside it at the lowest priority (nice 19), so that it took only the cores the
+sign-off left idle; nothing else ran. `signoff/hoamod.toml` ended SIGNOFF OPEN with every failure pending:
+38 of its 39 rows were met, and the one missed is the project's row `loop_stable_corners`, the model's
+largest stable tone at every corner and seed of the `sndr` row, which reads −7 dBFS at ff_hot seed 1 against
+−3 dBFS (design review W8; it is in `signoff/pending`). Every row of the specification is met, among them the
+transistor `tone` at 83.85 dB without device bypass, `sndr` at 73.17 to 80.42 dB over the 30 model runs and
+`loop_stable` at −2 to −1 dBFS over the ten seeds at tt; the offset stretch row is met as well (−0.406 to
+1.21 mV). Every planted fault was caught (the OTA1 Miller capacitor by `ota1_pm`, a DAC unit stack one device
+short in the layout by `dac_unit_worst`, the synchroniser cleared on the clock by `logic_bench`),
+`signoff/dac_array.toml` ended SIGNOFF PASS with its row-link fault caught by LVS, and the 151 unit tests
+passed.
 
-Earlier CI runs of the same tree and of the first loop set, each alone on the machine: the same circuit and
-benches gave every figure of the table above again in 80 min 11 s and 380.4 CPU-minutes, with the tone at
-1.754 s a cycle, on a commit that did not land (2026-12-24); the first loop set (the transistor circuit of
-commit bbec2f0) ended SIGNOFF PASS in 69 min 49 s with 405.1 CPU-minutes, the tone at 73.78 dB and 1.550 s a
-cycle, on another commit that did not land (2026-12-23). The CPU time of a cycle moves by a quarter between
-runs of the same deck, so the tone's share of the CI time does too.
+The sign-off took 3074 s of wall time and 251.1 CPU-minutes on 8 cores, and CI 51 min 29 s in all, against
+388.0 CPU-minutes and 64 min 27 s for the CI run of commit d9e607c with device bypass. Both stay over the
+project's budgets of 40 minutes and 150 CPU-minutes, and on two cores the sign-off alone would take about 126
+minutes, over CI's limit of 120; `ci_time` and `cycle_cost` stay in `signoff/pending`. The tone is one simulation of
+2584 cycles, whose transient took 2592.6 s, so it alone holds CI's wall time above 43 minutes on any number
+of cores. The ngspice runs of the 15 offset records took 3722 s and those of the nine mean-code records
+2281 s, and the ngspice decks of the 30 model runs 2585 s (the elapsed time of each one-thread run, summed,
+which a full machine makes a little longer than its CPU time); the loop model in Python, the quantizer, the
+wake-up and power-down runs, the block benches and the planted faults share the other 65 minutes or less.
+
+The CPU time of a whole-circuit cycle at tt without device bypass, from the `tone` row of that run
+(`cpu_s_per_cycle`, modulator view), is 1.003 s, against the 0.6 s budgeted. signoff notes that 4 of the 15
+offset runs (tt seed 4, ss_cold seeds 1, 3 and 4) found their operating point only through ngspice's
+transient fallback; the bias lines of their initial solutions agree with those of the runs that converged
+directly within the spread of the seeds (VG 1.0197 against 1.0187 V at tt seeds 4 and 1), so those records
+start from the same bias.
 
 "On the schematic" means the whole circuit or block as SPICE, with the DAC array extracted from its layout
 wherever it is simulated; the `model` rows are figures of the loop model fed by block runs of that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit on transistors, -6 dBFS tone, in-band SNDR of a short noise-free record | at least 68 | 72.74 | dB | tt | 72.74 | 72.74 | met on the schematic |
-| SNDR 0.5 Hz-10 kHz, -6 dBFS 1 kHz tone (model, worst corner, worst mismatch seed) | at least 68 | 73.526 | dB | ss_cold sample 4 | 73.526 | 82.415 | met on the schematic |
+| Whole circuit on transistors, -6 dBFS tone, in-band SNDR of a short noise-free record | at least 68 | 83.85 | dB | tt | 83.85 | 83.85 | met on the schematic |
+| SNDR 0.5 Hz-10 kHz, -6 dBFS 1 kHz tone (model, worst corner, worst mismatch seed) | at least 68 | 73.168 | dB | ss_cold sample 4 | 73.168 | 80.418 | met on the schematic |
 | DAC unit current sigma (extracted array, every corner) | at most 0.07 | 0.041703 | % | ss_cold, sigma of 30 samples | 0.029452 | 0.041703 | met on the schematic |
-| Input-referred offset, untrimmed (schematic, every corner and seed) | at least -4, at most 4 | 1.076 | mV | tt sample 4 | -0.81 | 1.076 | met on the schematic |
-| Mean code error at -0.5, 0, +0.5 FS, untrimmed (whole modulator on transistors) | at least -1, at most 1 | -0.181 | %FS | ff_hot vin_fs=-0.5 | -0.181 | 0.1798 | met on the schematic |
+| Input-referred offset, untrimmed (schematic, every corner and seed) | at least -4, at most 4 | 1.21 | mV | ss_cold sample 4 | -0.406 | 1.21 | met on the schematic |
+| Mean code error at -0.5, 0, +0.5 FS, untrimmed (whole modulator on transistors) | at least -1, at most 1 | -0.1928 | %FS | ff_hot vin_fs=-0.5 | -0.1928 | 0.1928 | met on the schematic |
 | Wake-up, power-down release to valid data (transistors): the later of DV rising and the DAC current settling within 0.5% | at most 20 | 14.65 | us | tt | 14.65 | 14.65 | met on the schematic |
-| Power-down supply current, clock stopped (every corner, fast 70 C included) | at most 1 | 0.071344 | uA | ff_hot | 0.028026 | 0.071344 | met on the schematic |
-| First-OTA phase margin, loaded | at least 55 | 90.222 | deg | ff_hot | 90.222 | 115.61 | met on the schematic |
-| Supply current, running, at typical | at most 1.1 | 0.58502 | mA | tt | 0.58502 | 0.58502 | met on the schematic |
-| SNDR stretch (model, worst corner, worst mismatch seed) | at least 72 | 73.526 | dB | ss_cold sample 4 | 73.526 | 82.415 | met on the schematic (stretch) |
-| Input-referred offset stretch | at least -2, at most 2 | 1.076 | mV | tt sample 4 | -0.81 | 1.076 | met on the schematic (stretch) |
-| Largest 1 kHz tone the modelled loop keeps stable, quantizer delay included | at least -3 | -1 | dBFS | tt | -1 | -1 | met on the schematic |
-| First-OTA common-mode loop phase margin, loaded | at least 45 | 60.022 | deg | ff_hot | 60.022 | 72.216 | met on the schematic |
-| Second-OTA phase margin, loaded | at least 45 | 91.497 | deg | ff_hot | 91.497 | 107.26 | met on the schematic |
-| Second-OTA common-mode loop phase margin, loaded | at least 45 | 68.295 | deg | ff_hot | 68.295 | 75.883 | met on the schematic |
-| Summing amplifier phase margin, loaded by the quantizer | at least 45 | 65.009 | deg | ss_cold | 65.009 | 66.136 | met on the schematic |
-| Summing amplifier common-mode loop phase margin | at least 45 | 52.225 | deg | ff_hot | 52.225 | 61.333 | met on the schematic |
+| Power-down supply current, clock stopped (every corner, fast 70 C included) | at most 1 | 0.068775 | uA | ff_hot | 0.024453 | 0.068775 | met on the schematic |
+| First-OTA phase margin, loaded | at least 55 | 95.34 | deg | ff_hot | 95.34 | 111.22 | met on the schematic |
+| Supply current, running, at typical | at most 1.1 | 0.5852 | mA | tt | 0.5852 | 0.5852 | met on the schematic |
+| SNDR stretch (model, worst corner, worst mismatch seed) | at least 72 | 73.168 | dB | ss_cold sample 4 | 73.168 | 80.418 | met on the schematic (stretch) |
+| Input-referred offset stretch | at least -2, at most 2 | 1.21 | mV | ss_cold sample 4 | -0.406 | 1.21 | met on the schematic (stretch) |
+| Largest 1 kHz tone the modelled loop keeps stable, quantizer delay included, every corner and mismatch seed | at least -3 | -2 | dBFS | tt sample 1 | -2 | -1 | met on the schematic |
+| First-OTA common-mode loop phase margin, loaded | at least 45 | 61.599 | deg | ff_hot | 61.599 | 71.328 | met on the schematic |
+| Second-OTA phase margin, loaded | at least 45 | 95.12 | deg | ff_hot | 95.12 | 104.21 | met on the schematic |
+| Second-OTA common-mode loop phase margin, loaded | at least 45 | 69.096 | deg | ff_hot | 69.096 | 75.524 | met on the schematic |
+| Summing amplifier phase margin, loaded by the quantizer | at least 45 | 65.153 | deg | tt | 65.153 | 65.534 | met on the schematic |
+| Summing amplifier common-mode loop phase margin | at least 45 | 53.301 | deg | ff_hot | 53.301 | 61.05 | met on the schematic |
 | Bias regulation loop phase margin | at least 45 | 59.31 | deg | ss_cold | 59.31 | 69.594 | met on the schematic |
-| Bias start-up with the DAC array as its load: power-down release or supply ramp to DAC current within 0.5% | at most 7.5 | 5.1617 | us | ff_hot | 3.0149 | 5.1617 | met on the schematic |
-| Model minus transistors, mean code at -0.5, 0, +0.5 FS | at least -0.5, at most 0.5 | -0.078 | %FS | ff_hot vin_fs=-0.5 | -0.078 | 0.0761 | met on the schematic |
+| Bias start-up with the DAC array as its load: power-down release or supply ramp to DAC current within 0.5% | at most 7.5 | 5.1352 | us | ff_hot | 3.0326 | 5.1352 | met on the schematic |
+| Model minus transistors, mean code at -0.5, 0, +0.5 FS | at least -0.5, at most 0.5 | -0.0641 | %FS | ff_hot vin_fs=-0.5 | -0.0641 | 0.0639 | met on the schematic |
 | Self-checking bench around the model, RTL and gate level: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 19.372 | ns | tt | 19.372 | 19.372 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1989 | ns | tt | 0.1989 | 0.1989 | met |
 | Routed logic: detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Summer output common mode 10.9 us after PD falls, inputs and outputs starting at VSS | at least 0.8, at most 1 | 0.90046 | V | ss_cold | 0.90001 | 0.90046 | met on the schematic |
-| Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.2613 | % | ff_hot | -0.2613 | -0.18458 | met on the schematic |
-| Slowest comparator decision at 0.5 mV overdrive, well inside the half period before retiming | at most 50 | 2.93 | ns | ss_cold | 1.58 | 2.93 | met on the schematic |
-| Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | 3.2887 | mV | ss_cold | 1.9182 | 3.2887 | met on the schematic |
-| Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | -3.1354 | mV | ss_cold | -3.1354 | -2.0369 | met on the schematic |
+| Summer output common mode 10.9 us after PD falls, inputs and outputs starting at VSS | at least 0.8, at most 1 | 0.89312 | V | ss_cold | 0.89312 | 0.89545 | met on the schematic |
+| Summer gain from the input after waking from VSS | at least -2, at most 2 | -0.24482 | % | ff_hot | -0.24482 | -0.19029 | met on the schematic |
+| Slowest comparator decision at 0.5 mV overdrive, well inside the half period before retiming | at most 50 | 2.94 | ns | ss_cold | 1.59 | 2.94 | met on the schematic |
+| Threshold error of the lowest comparator against -3 x 114.3 mV, no mismatch | at least -10, at most 10 | 3.2891 | mV | ss_cold | 1.9248 | 3.2891 | met on the schematic |
+| Threshold error of the highest comparator against +3 x 114.3 mV, no mismatch | at least -10, at most 10 | -3.3412 | mV | ss_cold | -3.3412 | -1.9878 | met on the schematic |
 | Crossing of D and DB, high enough that one steering switch of a pair is always on | at least 1 | 1.4009 | V | ss_cold | 1.4009 | 1.5483 | met on the schematic |
-| Code standard deviation over the offset record | at most 1 | 0.6083 | steps | ff_hot sample 4 | 0.4999 | 0.6083 | met on the schematic |
-| Peak differential x1 over the offset record | at most 0.6 | 0.2644 | V | ff_hot sample 4 | 0.1027 | 0.2644 | met on the schematic |
-| Peak differential x2 over the offset record | at most 0.6 | 0.1767 | V | ff_hot sample 1 | 0.0407 | 0.1767 | met on the schematic |
-| Code standard deviation over the mean-code record | at most 1 | 0.6344 | steps | ff_hot vin_fs=0.5 | 0.4386 | 0.6344 | met on the schematic |
-| Peak differential x1 over the mean-code record | at most 0.6 | 0.3077 | V | ff_hot vin_fs=-0.5 | 0.1033 | 0.3077 | met on the schematic |
-| Peak differential x2 over the mean-code record | at most 0.6 | 0.1614 | V | ff_hot vin_fs=0.5 | 0.0373 | 0.1614 | met on the schematic |
-| Ladder current sigma over mismatch, bias block into the real ladder | at most 0.5 | 0.41926 | % | ff_hot, sigma of 30 samples | 0.40328 | 0.41926 | met on the schematic |
+| Cycles after DV whose DOUT differs from the thermometer code of the retiming latches | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Largest 1 kHz tone the modelled loop keeps stable, every corner and mismatch seed of the sndr row | at least -3 | -7 | dBFS | ff_hot sample 1 | -7 | -1 | missed on the schematic |
+| Code standard deviation over the offset record | at most 1 | 0.6245 | steps | ff_hot sample 5 | 0.5 | 0.6245 | met on the schematic |
+| Peak differential x1 over the offset record | at most 0.6 | 0.3189 | V | ff_hot sample 5 | 0.1028 | 0.3189 | met on the schematic |
+| Peak differential x2 over the offset record | at most 0.6 | 0.16 | V | ff_hot sample 5 | 0.037 | 0.16 | met on the schematic |
+| Code standard deviation over the mean-code record | at most 1 | 0.5892 | steps | ff_hot vin_fs=-0.5 | 0.4386 | 0.5892 | met on the schematic |
+| Peak differential x1 over the mean-code record | at most 0.6 | 0.3065 | V | ff_hot vin_fs=-0.5 | 0.1059 | 0.3065 | met on the schematic |
+| Peak differential x2 over the mean-code record | at most 0.6 | 0.1455 | V | ff_hot vin_fs=-0.5 | 0.0375 | 0.1455 | met on the schematic |
+| Ladder current sigma over mismatch, bias block into the real ladder | at most 0.5 | 0.41925 | % | ff_hot, sigma of 30 samples | 0.40329 | 0.41925 | met on the schematic |
+| Largest unit current error of the extracted DAC array, every mismatch seed of loop_stable | at most 0.25 | 0.085408 | % | tt sample 3 | 0.029497 | 0.085408 | met on the schematic |
+
+### Old decks and new, side by side
+
+The long records left the whole macro (its control logic as kit cells, from PD release, with device bypass
+and loose vntol and abstol) for the modulator view without its control logic and without bypass (Benches).
+At tt, before and after:
+
+| Figure at tt | Old decks | New decks |
+|---|---|---|
+| offset at seeds 1 and 2, as each deck draws them | −0.715 and 0.768 mV, x1 peak 0.150 and 0.146 V (scratch run of the old decks of commit d9e607c) | 0.006 and 1.040 mV, x1 peak 0.151 and 0.150 V (CI run of commit 5e96342) |
+| offset at seeds 1 and 2, with the macro first in both decks, so that both draw one die | −1.445 and −0.424 mV, x1 peak 0.150 and 0.143 V (scratch copy of commit d9e607c) | −1.429 and −0.450 mV, x1 peak 0.147 and 0.152 V (scratch copy of commit 5e96342) |
+| mean-code error at −0.5, 0 and +0.5 FS, no mismatch | −0.1808, 0.0036 and 0.1716 %FS (scratch run of commit d9e607c) | −0.1770, −0.0016 and 0.1770 %FS (CI run of commit 5e96342) |
+| model minus transistors, same inputs | −0.056, −0.0017 and 0.0661 %FS | −0.0597, 0.0035 and 0.0626 %FS |
+| tone, −6 dBFS 1 kHz, 2560 codes, no mismatch | 72.74 dB with device bypass (CI run of commit b60638f) | 83.85 dB (CI run of commit 5e96342); the whole macro without bypass, 91.54 dB (`make tone-exact` at commit 5e96342) |
+
+ngspice draws each device's mismatch in the order of the netlist, and in both decks the bench's clock and PD
+drivers and output loads stand ahead of the macro: 20 transistors in the old decks, 32 in the new, whose
+loads sit on the seven thermometer lines. A seed therefore names another die in each, and the first row
+compares two dies. With the macro moved ahead of the bench's devices in scratch copies of both, both decks
+draw one die, and the offsets agree within 0.026 mV, far inside their spread of 1.5 mV over the five seeds of CI at tt. The
+mean codes, with no mismatch, agree within 0.006 %FS. The tone moved by 11 dB because the old deck's device
+bypass left an unshaped error in the DAC's charge (design failures, "Transistor tone at tt down to 73.78
+dB"); the modulator view and the whole macro, both without bypass, differ by 7.69 dB, which lies
+within the scatter of one 2560-code record (design failures, "Tone row 7.7 dB below the whole macro").
 
 ### Runs outside CI
 
-The transistor runs in this table were made with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14
-segments), before the loop was re-centred, and have not been repeated with the present set, except `make tone-exact`; the model runs
-name their set.
+Every transistor run in this table was made on the present circuit and loop set without device bypass. The
+circuit has not changed since commit e04becc; commits 18402ba and 5e96342 changed only the model's record
+study, its tests and the docs.
 
 | Run | Figures | Source |
 |---|---|---|
-| transistor tone at ff_hot, two seeds (`signoff sim -j 2 --corner ff_hot --out build/signoff/tone_ff_hot sweeps/tone_corners.toml tone`) | 69.90 and 72.71 dB, x1 at 0.50 to 0.52 V | schematic, extracted array |
-| `make tone-corners` at ss_cold, two seeds | 73.23 and 70.90 dB (breakpoints after rising edges only) | schematic, extracted array |
-| `make offset-long` at ss_cold, 800 codes against 200 | −0.970 and −0.714 mV against −1.024 and −0.664 mV (breakpoints after rising edges only) | schematic, extracted array |
-| `make overload` at tt: 1.2 FS for 1 ms, then −6 dBFS | code 7 throughout the overload, x1 and x2 back within 10 cycles | schematic, extracted array |
-| `make crossings` | every row met at both crossings (`doc/crossings.md`) | schematic |
-| `scripts/loop_sweep.py sweep` and `overload` | loop gain 0.7 to 1.6 times nominal, overload (`doc/loop_model.md`); with `--swing 1.29`, the swing measured at ss_cold, the present set gives 73.5 to 77.5 dB and −1 dBFS from 0.7 to 1.6 times at seed 1, the first set (`--coefficients first`) 77 dB and −1 dBFS from 0.8 to 1.5 times only | model |
-| `scripts/loop_sweep.py search` and `segments`, swing 1.29 V | both coefficients from 0.6 to 1.2 times the first set's at C1 of 10 and 13 pF: the first set holds 1 of 6 end cases (scales 0.7 and 1.6, seeds 1 to 3), the best whole-segment sets at 13 pF, the present one among them, hold 5 of 6, none all six (`doc/loop_model.md`) | model |
-| `make tone-exact`: the tt tone with device bypass off, present set, at commit b60638f | 86.76 dB, x1 at 0.170 V, 1.574 s of CPU a cycle | schematic, extracted array |
-| `make tone-exact` with the first set (2026-12-23) | 86.72 dB, x1 at 0.232 V, 3.26 s of CPU a cycle on a loaded machine | schematic, extracted array |
-| `make dac-charge` at tt: the DAC's charge each period, fitted to the code and the units switching | 0.21187 % of a code step rms left with the harness's device bypass, 0.00006 % without | schematic, extracted array |
-
-The transistor tone at tt fell from 88.54 dB (CI run of commit 0d5a754, earlier circuit) to 73.78 dB in the
-CI run of commit 8810077, and gave 73.78 dB again in the CI run of the first loop set (2026-12-23). The cause lies in the
-simulation, not the circuit: device bypass, which the
-whole-circuit harness took on to cut the cycle cost, leaves 0.21 % of a code step rms in the DAC's charge
-each period (`make dac-charge`), an error that enters at the loop's input and is not shaped. The same deck
-without bypass gives 86.76 dB with the present set and 86.72 dB with the first (`make tone-exact`). CI keeps bypass, so the `tone` row's figure is a lower
-bound of the circuit's (design failures, "Transistor tone at tt down to 73.78 dB").
+| `make tone-exact` at commit 5e96342: the tt tone on the whole macro from PD release, DOUT from the kit-cell control logic | 91.54 dB, x1 and x2 peaks 0.191 and 0.106 V, 2.728 s of CPU a cycle, beside CI at nice 19 and then beside the runs below | schematic, extracted array |
+| `make tone-corners` at commit e04becc, two seeds a corner, four runs side by side | ss_cold 82.44 and 78.98 dB, x1 peak 0.142 and 0.137 V; ff_hot 87.34 and 81.16 dB, x1 peak 0.405 and 0.412 V; 1.705 to 1.786 s of CPU a cycle | schematic, extracted array |
+| `make overload` at tt, commit e04becc: 1.2 FS for 1 ms, then −6 dBFS | code 7 throughout the overload, x1 and x2 at 1.785 and 1.779 V during it against 0.148 and 0.100 V in the tone, both back within 16 cycles (its row: at most 64) | schematic, extracted array |
+| `make offset-long` at commit 5e96342, ss_cold, seeds 1 and 2 | 200 codes: −0.033 and 1.132 mV; 800 codes: −0.038 and 1.132 mV; code spread 0.5, x1 peak 0.103 and 0.117 V in both | schematic, extracted array |
+| `make dac-charge` at commit 5e96342, tt: the DAC's charge each period, fitted to the code and the units switching | left after the fit, in % of a code step rms: 0.00143 with the long records' options (KLU, breakpoints, default tolerances), 0.00142 with vntol and abstol ten times looser, 0.184 with those tolerances and device bypass; code step 1.769 pC; each unit switching up −7.73 fC and down +7.81 fC, a delay of about 1.7 ns | schematic, extracted array |
+| `make crossings` at commit 5e96342 | 15 of 15 rows met at both crossings (Crossing corners) | schematic |
+| `scripts/loop_sweep.py records` on the tt block figures of the CI run of commit 5e96342, no noise | one 2560-code record of the −6 dBFS tone over 64 start phases: 81.44 to 93.10 dB, median 87.63, standard deviation 3.08 dB | model |
+| `scripts/loop_sweep.py sweep --swing 1.29`, seeds 1 to 3 | largest stable tone by stability alone −1 dBFS from 0.7 to 1.0 times the nominal loop gain, −3 at 1.1, −4 at 1.2, −7 to −9 at 1.28 and none from 1.4 up; SNDR 73.1 to 77.5 dB from 0.7 to 1.5 times (loop model notes) | model |
+| `scripts/loop_sweep.py search` and `segments`, swing 1.29 V | both coefficients from 0.6 to 1.2 times the first set's at C1 of 10 and 13 pF; the best whole-segment sets at 13 pF, the present one among them, hold 5 of the 6 end cases by the earlier rule (loop model notes) | model |
 
 ### Model against transistors
 
 The patch team budgets from the loop model, so it is held against the whole circuit on two figures. The
-locked one is the mean code at −0.5, 0 and +0.5 FS: the `dc` bench runs the whole circuit, then the model
-on the block runs of the same corner at the same input, and in the CI run of commit b60638f the two agreed
-within −0.078 to 0.0761 %FS at every corner (row `model_agree`, limit ±0.5 %FS). The other is the tone at
-tt, −6 dBFS 1 kHz over the same 2560 codes:
+locked one is the mean code at −0.5, 0 and +0.5 FS: the `dc` bench runs the modulator, then the model on the
+block runs of the same corner at the same input, and in the CI run of commit 5e96342 the two agreed within
+−0.0641 to 0.0639 %FS at every corner (row `model_agree`, limit ±0.5 %FS). The other is the tone at tt,
+−6 dBFS 1 kHz over the same 2560 codes:
 
-| Run | Loop set | SNDR 0.5 Hz to 10 kHz | Source |
-|---|---|---|---|
-| loop model on the tt block figures of the CI run of commit b60638f, without its noise | present | 84.82 dB | model |
-| the same, with its comparator and input noise (81.81 dB over the 40960 codes of the `sndr` row) | present | 80.45 dB | model |
-| `tone` row of the CI run of commit b60638f, device bypass on | present | 72.74 dB | schematic, extracted array |
-| `make tone-exact` at commit b60638f, device bypass off | present | 86.76 dB | schematic, extracted array |
-| loop model on the tt block figures of the first-set CI run (2026-12-23), without its noise | first | 89.23 dB | model |
-| `make tone-exact`, device bypass off (2026-12-23, on a commit that did not land) | first | 86.72 dB | schematic, extracted array |
-| `tone` row of the first-set CI run (2026-12-23), device bypass on | first | 73.78 dB | schematic, extracted array |
+| Run | SNDR 0.5 Hz to 10 kHz | Source |
+|---|---|---|
+| loop model on the tt block figures of the CI run of commit 5e96342, without its noise | 84.82 dB | model |
+| the same, with its comparator and input noise | 78.77 dB | model |
+| the same noise-free model over 64 start phases of the tone | 81.44 to 93.10 dB, median 87.63 dB, standard deviation 3.08 dB | model |
+| `tone` row of the CI run of commit 5e96342, modulator view | 83.85 dB | schematic, extracted array |
+| `make tone-exact` at commit 5e96342, whole macro | 91.54 dB | schematic, extracted array |
 
-The transistor records are noise-free, so the noise-free model is the one to set beside them. With the
-first set the model stood 2.5 dB above the circuit without bypass; with the present set it stands 1.9 dB
-below it (84.82 against 86.76 dB), so the model's in-band error on this record is within 2.5 dB either way.
-The model figures and the spectra come from `make datasheet` on the CI run of commit b60638f with the record
-of `make tone-exact` at the same commit, which prints them and draws the model and both transistor spectra on
-one plot:
+The transistor records are noise-free, so the noise-free model is the one to set beside them. One record of
+2560 codes holds ten bins in band, nine of them noise, so its SNDR moves with the path that the quantization
+error takes. The model, the modulator view and the whole macro all lie within the spread that the model
+shows for one record, and the model's records near 84 and 92 dB have the bin shapes of the two transistor
+records. The model's `sndr` row, over 40960 codes and 160 bins in band, is the figure to budget
+from. The model figures and the spectra come from `make datasheet` on the CI run of commit 5e96342 with the
+record of `make tone-exact` at the same commit, which prints them and draws the model and both transistor
+spectra on one plot:
 
 ![Spectra at -6 dBFS](doc/spectrum.png)
 
@@ -156,14 +185,15 @@ one plot:
   C1 = 13 pF, R2 = 200 kΩ and C2 = 5 pF the sampled loop coefficients are a1 = 0.751 and a2 = 0.235, chosen
   with the half-period DAC delay included. The first set (C1 = 10 pF, R_c1 and R_c2 of 10 and 14 segments,
   a1 = 0.781 and a2 = 0.218) ran out of margin at both ends of the loop-gain sweep; a search of both
-  coefficients in the Python model (`model/loop.py`, `doc/loop_model.md`) chose the present set, which keeps
+  coefficients in the Python model (`model/loop.py`, loop model notes) chose the present set, which keeps
   k1 within 4 %, raises k2 by 8 % and takes C1 to the top of the architecture's range so that x1 and x2
   shrink. With every block at its budget and the integrator swing measured in place (1.29 V differential at
-  ss_cold, where an OTA's gain in place has halved), the model gives 73 to 77.5 dB and a largest stable tone of
-  −1 dBFS from 0.7 to 1.5 times the nominal loop gain at seeds 1 to 3. At 1.6 times it gives 75 dB, and the
-  largest stable tone is −1 dBFS at two of the three seeds and −6 dBFS at the third; a 0.01 % change of the
-  summer's bandwidth moves it from −1 to −7 dBFS at seed 1, so that end is a knife-edge. The corners span
-  0.78 to 1.28 times.
+  ss_cold, where an OTA's gain in place has halved), the model gives 73 to 77.5 dB from 0.7 to 1.5 times the
+  nominal loop gain at seeds 1 to 3. Judged on stability alone (design review W8), its largest stable tone is
+  −1 dBFS from 0.7 to 1.0 times, −3 dBFS at 1.1, −4 dBFS at 1.2 and −7 to −9 dBFS at 1.28, where the
+  quantizer input leaves its no-overload range while the integrators are still far inside the swing. The
+  corners span 0.78 to 1.28 times, so the loop gain's spread over the corners has to narrow before the
+  largest stable tone holds −3 dBFS at ff_hot; that row is open in `signoff/pending`.
 - **Quantizer timing.** The comparators decide on the rising edge. A latch a bit in the DAC drivers is
   transparent while CLK is low, so the DAC takes each decision at the falling edge and the excess loop delay is
   exactly half a period (195 ns) at every corner. The latch closes within two inverters of the rising edge, before
@@ -207,8 +237,9 @@ make test
 items, the wall and CPU time of each sign-off run and its own wall time.
 
 Runs outside CI, whose results are recorded below: `make crossings` (every block bench at the two crossing
-corners, in `doc/crossings.md`), `make ladder-current`, `make tone-corners` (the transistor tone at ss_cold and
-ff_hot) and `make offset-long` (an 800-code offset record at ss_cold).
+corners, in the crossing corners notes), `make ladder-current`, `make tone-corners` (the transistor tone at
+ss_cold and ff_hot), `make tone-exact` (the tt tone on the whole macro with its control logic), `make
+offset-long` (an 800-code offset record at ss_cold), `make overload` and `make dac-charge`.
 
 ## Benches
 
@@ -261,44 +292,35 @@ charge term added to the first code, and counts every in-band bin but the tone a
 
 ### Cost of a whole-circuit cycle
 
-A whole-circuit cycle cost 1.408 s of CPU at tt in the tone run of the CI run of commit b60638f, against the
-0.6 s budgeted (1.754 s in an earlier CI run of the same tree, 1.550 s in the first-set CI run before the loop
-was re-centred, 1.820 s in the CI run
-of commit 8810077, with the machine full, and 1.553 s in the CI run of commit 0d5a754, an earlier circuit). The same 40 µs scratch
-deck from PD release was run after each change, so the changes compare with each other. The design failures
-record each step under "Cycle cost, attempts".
+A cycle of the modulator view cost 1.003 s of CPU at tt, without device bypass, in the tone run of the CI run
+of commit 5e96342, against the 0.6 s budgeted. The CPU time of a cycle depends on how busy the machine is:
+the four tone runs of `make tone-corners`, side by side, cost 1.705 to 1.786 s a cycle. The whole macro with
+device bypass cost 1.408 s a cycle in the CI run of commit b60638f. The 0.6 s budget is not met, and it is
+listed in `signoff/pending`; the design failures record each attempt under "Cycle cost, attempts" and "Cycle
+cost without bypass, attempts".
+
+The table below is the history of the whole-macro deck. The same 40 µs scratch deck from PD release was run
+after each change, so the changes compare with each other.
 
 | Deck | CPU s for 102 cycles | Time points | Kept |
 |---|---|---|---|
 | as landed: master-slave flops in the DAC drivers, breakpoints after both clock edges | 209.7 | 11,418 | |
 | one latch a bit in the DAC drivers (same 78 codes) | 166.9 | 11,157 | yes |
 | control logic under d_cosim in Icarus | 164 to 200 | 18,600 to 21,000 | no |
-| latches and device bypass | 121.3 | 11,221 | yes |
+| latches and device bypass | 121.3 | 11,221 | until commit e04becc |
 | latches, bypass, breakpoints after rising edges only (DV early at ff_hot) | 142 against 167 on a busier machine | 9,635 against 11,221 | no |
-| re-centred loop, as it stands, five simulations on the machine | 152.8 | 11,774 | yes |
+| re-centred loop, with bypass, as it stood at commit b60638f, five simulations on the machine | 152.8 | 11,774 | until commit e04becc |
 | the same, sequencer flops' clock stopped by an ideal gate after DV (scratch) | 148.2 | 11,622 | no |
-| the same, no control logic: RST_INT, DV and DOUT from sources (scratch) | 91.2 | 11,485 | no |
+| the same, no control logic: RST_INT, DV and DOUT from sources (scratch) | 91.2 | 11,485 | in another form from commit e04becc: the modulator view, without bypass, codes from the latches |
 | the same, no control logic and no breakpoints (scratch) | 80.8 | 8,653 | no |
 
 The last four rows ran side by side on 2026-12-24 and compare with each other only: the kit-cell logic holds
-40 % of a cycle at the same time points, whether its flops switch or not, so gating its clock saves little. The CPU time of a cycle depends on how busy the machine is. With eight simulations sharing the cores, the tone
-runs of `make tone-corners` cost 1.59 to 1.64 s a cycle at ss_cold and ff_hot. The 0.6 s budget is not met,
-and it is listed in `signoff/pending`. Every analog block stays transistors with the same loads, and the control
-logic stays its kit-cell netlist in every deck.
-
-The faster decks give the same mean codes, but not the same tone SNDR. With bypass and without it, the
-mean-code error at +0.5 FS and tt is 0.1808 and 0.1754 %FS. The tt tone gives 86.72 dB without bypass
-(`make tone-exact`, 3.26 s of CPU a cycle on a loaded machine) against 73.78 dB with it (CI run of commit
-8810077 and the first-set CI run), because bypass leaves an unshaped error in the DAC's charge each period (`make dac-charge`). CI
-keeps bypass, because the tone without it would not fit CI's time, so the `tone` row's figure is a lower
-bound of the circuit's. Between the CI runs of commits 0d5a754 and 8810077 the circuit changed as well
-(latches, drawn array, summer common mode, bias), so those runs differ by both:
-
-| Figure | CI run of 0d5a754 | CI run of 8810077 |
-|---|---|---|
-| `tone.sndr_db` at tt | 88.54 dB | 73.78 dB |
-| `offset.vos_mv`, 15 runs | −1.526 to 0.804 mV | −0.974 to 2.276 mV |
-| `dc.err_pct`, 9 runs | −0.1793 to 0.1793 %FS | −0.1845 to 0.1849 %FS |
+40 % of a cycle at the same time points, whether its flops switch or not, so gating its clock saves little.
+The long records therefore run the modulator view, without the control logic, whose DOUT the `wakeup`
+bench checks against the latches. Device bypass, which the table's "latches and device bypass" row took on,
+left an unshaped error in the DAC's charge each period and held the tone near 73 dB (design failures,
+"Transistor tone at tt down to 73.78 dB"); no CI deck uses it now. Every analog block stays transistors with
+the same loads in every deck.
 
 ## DAC array layout
 

@@ -3,8 +3,8 @@
 The locked corners pair slow transistors with cold, low supply and high-value passives, and fast transistors
 with hot, high supply and low-value passives. The specification's ranges also allow the two crossings below.
 In them the bias currents, which are VREF over res_high_po, move against the transistors. Every block bench ran
-once at both, outside CI, with the first loop set (C1 of 10 pF, R_c1 and R_c2 of 10 and 14 segments); they
-have not been repeated since the loop was re-centred.
+at both, outside CI, on the present circuit and loop set (C1 of 13 pF, R_c1 and R_c2 of 8 and 10 segments),
+with the amplifiers biased from the bias block.
 
 | Corner | Process | VDD (V) | Temperature (C) | res, cap | VREF (V) | Iu (uA) |
 |---|---|---|---|---|---|---|
@@ -17,18 +17,19 @@ at low supply, so bandwidth, start-up and the driver crossing are the hazards.
 
 ## Run
 
-- `make crossings` runs `signoff run -j 2 crossings/crossings.toml`, which holds the leaf cells and block
-  benches of `signoff/hoamod.toml` (the whole-circuit benches excluded) at the two corners above, with the
-  rows of the specification and the project that those benches serve. It ended in SIGNOFF PASS, 15 of 15 items.
-- The state run was commit 19b9e8c with uncommitted changes to `cells/bias.spice`, `benches/bias.sp`,
-  `cells/ota_sum.spice`, `levels/int1.spice`, `levels/quant.spice`, `benches/quant.sp`, `benches/summer.sp`
-  and `benches/summer_wake.sp`, and the new `benches/ladder_current.sp`. The quant bench of that state feeds
-  the ladder from the bias block itself.
+- `make crossings` at commit 5e96342 (2026-12-25) runs `signoff run -j 2 crossings/crossings.toml`, which holds
+  the leaf cells and block benches of `signoff/hoamod.toml` (the whole-circuit benches excluded) at the two
+  corners above, with the rows of the specification and the project that those benches serve. It ended in
+  SIGNOFF PASS, 15 of 15 items, in 335 s of spec checks. It shared the machine with `make tone-exact`,
+  `make dac-charge` and four scratch offset runs.
+- The `ota1`, `ota2`, `summer` and `summer_wake` benches take their current from the real bias block, with
+  the DAC array on its gate lines, as `quant`, `dac` and `ladder_current` do, so every margin follows Iu over
+  the corners. The bias current into each amplifier is 12.05 uA at `ss_cold_rlow` and 8.70 uA at
+  `ff_hot_rhigh`, against 10.18, 9.10 and 11.67 uA at tt, ss_cold and ff_hot.
 - Every block is simulated from its schematic with junction areas and estimated wire loads, except the DAC
   array, which is extracted (capacitance only) from its drawn layout, as in `signoff/hoamod.toml`.
-- The locked-corner columns come from one `signoff run -j 2` of a scratch configuration with the lock's three
-  corners and the same cells, benches and rows, started right after. `cells/dac_driver.spice` had changed in
-  between, so the driver figures of the two runs are from different versions of that cell.
+- The locked-corner columns are the same rows of the CI run of commit 5e96342 (README, Results), with the
+  same cells, benches and circuit.
 
 ## Results
 
@@ -36,27 +37,28 @@ Every row is met at both crossings, and no block stopped working there.
 
 | Figure | Limit | ss_cold_rlow | ff_hot_rhigh | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `ota1.pm_deg` (deg) | at least 55 | 98.2 | 105.3 | 101.7 | 115.4 | 90.7 |
-| `ota1.cm_pm_deg` (deg) | at least 45 | 61.2 | 71.0 | 66.4 | 72.3 | 60.0 |
-| `ota2.pm_deg` (deg) | at least 45 | 96.8 | 100.1 | 98.4 | 107.0 | 91.3 |
-| `ota2.cm_pm_deg` (deg) | at least 45 | 68.5 | 75.5 | 72.4 | 75.8 | 68.2 |
-| `summer.pm_deg` (deg) | at least 45 | 61.4 | 59.8 | 60.1 | 60.2 | 60.9 |
-| `summer.cm_pm_deg` (deg) | at least 45 | 51.9 | 61.6 | 57.3 | 61.0 | 52.0 |
+| `ota1.pm_deg` (deg) | at least 55 | 105.1 | 99.6 | 102.4 | 111.2 | 95.3 |
+| `ota1.cm_pm_deg` (deg) | at least 45 | 62.8 | 69.5 | 66.6 | 71.3 | 61.6 |
+| `ota2.pm_deg` (deg) | at least 45 | 102.1 | 96.5 | 99.2 | 104.2 | 95.1 |
+| `ota2.cm_pm_deg` (deg) | at least 45 | 69.2 | 74.8 | 72.6 | 75.5 | 69.1 |
+| `summer.pm_deg` (deg) | at least 45 | 66.0 | 65.3 | 65.2 | 65.3 | 65.5 |
+| `summer.cm_pm_deg` (deg) | at least 45 | 52.3 | 60.9 | 57.5 | 61.1 | 53.3 |
 | `bias.pm_deg` (deg) | at least 45 | 63.5 | 67.6 | 66.0 | 59.3 | 69.6 |
-| `bias.settle_us` (us) | at most 7.5 | 4.32 | 3.16 | 4.08 | 3.01 | 5.16 |
-| `summer_wake.ycm_v` (V) | 0.8 to 1.0 | 0.901 | 0.899 | 0.900 | 0.900 | 0.900 |
-| `summer_wake.ydiff_gain_err_pct` (%) | -2 to 2 | -0.19 | -0.24 | -0.19 | -0.17 | -0.23 |
-| `quant.delay_ns` (ns) | at most 50 | 3.00 | 1.76 | 2.10 | 2.96 | 1.60 |
-| `quant.thr0_err_mv` (mV) | -10 to 10 | 3.29 | 2.93 | 2.78 | 3.22 | 2.31 |
-| `quant.thr6_err_mv` (mV) | -10 to 10 | -3.10 | -2.36 | -2.73 | -3.07 | -2.17 |
-| `driver.crossing_v` (V) | at least 1.0 | 1.406 | 1.396 | 1.484 | 1.401 | 1.548 |
+| `bias.settle_us` (us) | at most 7.5 | 4.14 | 3.20 | 4.09 | 3.03 | 5.14 |
+| `summer_wake.ycm_v` (V) | 0.8 to 1.0 | 0.894 | 0.893 | 0.894 | 0.893 | 0.896 |
+| `summer_wake.ydiff_gain_err_pct` (%) | -2 to 2 | -0.19 | -0.28 | -0.21 | -0.19 | -0.24 |
+| `quant.delay_ns` (ns) | at most 50 | 3.19 | 1.77 | 1.95 | 2.94 | 1.59 |
+| `quant.thr0_err_mv` (mV) | -10 to 10 | 3.36 | 2.53 | 2.85 | 3.29 | 1.92 |
+| `quant.thr6_err_mv` (mV) | -10 to 10 | -2.90 | -2.59 | -2.90 | -3.34 | -1.99 |
+| `driver.crossing_v` (V) | at least 1.0 | 1.401 | 1.385 | 1.484 | 1.401 | 1.548 |
 | `dac.dev_pct`, sigma of 30 seeds (%) | at most 0.07 | 0.0365 | 0.0338 | 0.0348 | 0.0417 | 0.0295 |
 
 Margins that no row reads, from the same runs:
 
-- The tail VDS - Vdsat of ota1, ota2 and ota_sum is 132, 110 and 66 mV at `ss_cold_rlow`, against 132, 110 and
-  65 mV at `ss_cold`. The summer tail is the tightest in the macro at both slow corners.
-- The driver crossing at `ff_hot_rhigh` is within 5 mV of the worst locked corner.
+- The tail VDS - Vdsat of ota1, ota2 and ota_sum is 119, 97 and 50 mV at `ss_cold_rlow` and 195, 175 and
+  127 mV at `ff_hot_rhigh`, against 138, 116 and 69 mV at `ss_cold` and 158, 137 and 90 mV at tt. The summer
+  tail is the tightest in the macro; at `ss_cold_rlow` its 34 % more current takes 19 mV of it.
+- The driver crossing at `ff_hot_rhigh`, 1.385 V, is the lowest of the five corners, 16 mV below `ss_cold`.
 
 ## Bias block
 

@@ -213,7 +213,7 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Cause: a flipped control flop. These runs had breakpoints after rising clock edges only, which let a kit flip-flop flip at ff_hot (DV after 18 edges in a wake-up run). At ff_hot R_in C1 is 392 ns, 0.78 times nominal, so the loop also runs near 1.3 times its nominal gain, close to the swing budget.
 - Fix: breakpoints after both clock edges again (commit d514ebc).
 - Run: `make tone-corners`.
-- Rerun: with breakpoints after both clock edges, `signoff sim -j 2 --corner ff_hot --out build/signoff/tone_ff_hot sweeps/tone_corners.toml tone` gave 69.90 and 72.71 dB (two seeds) with x1 peaking at 0.50 to 0.52 V. The 54.46 dB record held a flipped control flop, and the case is closed. The loop model puts x1 at 0.55 V at the same loop gain, 1.28 times nominal (`doc/loop_model.md`).
+- Rerun: with breakpoints after both clock edges, `signoff sim -j 2 --corner ff_hot --out build/signoff/tone_ff_hot sweeps/tone_corners.toml tone` gave 69.90 and 72.71 dB (two seeds) with x1 peaking at 0.50 to 0.52 V. The 54.46 dB record held a flipped control flop, and the case is closed. The loop model puts x1 at 0.55 V at the same loop gain, 1.28 times nominal (loop model notes).
 
 ### Wake-up at ss_cold read as 39 us
 - Seen: the CI run of commit d514ebc gave `wakeup.t_us` 39.062 us at ss_cold, 14.65 us at tt and ff_hot. DV rose at 14.65 us.
@@ -224,8 +224,14 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 ### Tone without a figure in a CI run beside `make tone-exact`
 - Seen: in a CI run of the first loop set, on a commit that did not land (2026-12-23), the `tone` row gave no value, because its ngspice run had not finished after the bench's 115 minutes. It had used 107 minutes of CPU, against about 67 in a run alone.
 - Cause: the machine was shared. `make tone-exact`, a 2560-cycle run without bypass, ran beside CI for its first 79 minutes, with the sign-off's own runs already filling the eight cores, so the tone got less than a core of its own.
-- Fix: none in the circuit or the bench, and the time-out stays. Runs outside CI are no longer started while CI runs.
+- Fix: none in the circuit or the bench, and the time-out stays. Runs outside CI are no longer started while CI runs, or run beside it at the lowest priority (nice 19), which takes only the cores that CI leaves idle. With `make tone-exact` at nice 19 beside the CI run of commit 5e96342, the tone of that run cost 1.003 s of CPU a cycle.
 - Run: a CI run of the first loop set alone on the machine, on a later commit that did not land either (2026-12-23, the transistor circuit of commit bbec2f0): the tone ended in about 67 minutes at 1.550 s of CPU a cycle, with 73.78 dB, and CI took 69 min 49 s.
+
+### Tone row 7.7 dB below the whole macro
+- Seen: in the CI run of commit 5e96342 the `tone` row, on the modulator view, read 83.85 dB at tt, and `make tone-exact` at the same commit, the whole macro from PD release with DOUT from its control logic, read 91.54 dB. Neither used device bypass, and the circuit is the same. The nine in-band noise bins of the modulator record lie at −92 to −95 dBc from 2 to 10 kHz, and those of the whole macro at −122 dBc at 2 kHz rising to −97 dBc at 8 and 9 kHz.
+- Cause: the scatter of one short record. A record of 2560 codes holds ten bins in band, nine of them noise, so its SNDR is the sum of nine bins of one realisation of the quantization error, and any small change of the loop's path draws another. The two decks reach the first recorded edge by different paths (a settled bias and RST_INT from a source, against a wake-up through the sequencer, 7.64 µs later in the tone). The noise-free model on the tt block figures of the same run, over 64 start phases of the tone, reads 81.44 to 93.10 dB (median 87.63, standard deviation 3.08 dB), and its records show both shapes: those near 82 dB have every in-band bin at −84 to −101 dBc, and those near 92 dB have the 2 to 4 kHz bins at −105 to −129 dBc. Of the pairs of those 64 records, 7.6 % differ by 7.69 dB or more. The codes of the modulator record read alike at any instant of the held half period, with no thermometer bubble.
+- Fix: none in the circuit or the decks. The 1 dB asked for by review case W2 is smaller than the scatter of the record that the `tone` row is locked to, so two decks cannot be compared closer than that on one record each; the model's `sndr` row, over 40960 codes and 160 bins in band, is the figure to budget from. To rule out the solver's step control on the modulator view, which lacks the control logic's switching around every edge, two scratch runs of the modulator tone at tt were started, one with reltol 1e-4 and one with a 20 ns largest step.
+- Run: the `tone` row of the CI run of commit 5e96342 and `make tone-exact` at the same commit, their in-band bins from the records with the charge term of `benches/post.py`, and `python3 scripts/loop_sweep.py records --figures F --count 64` with F the tt block figures of that CI run, with the bins of each model record.
 
 ## Loop model
 
@@ -299,6 +305,6 @@ Each attempt ran the offset deck of the modulator at tt, cut to 105 cycles, side
 ### Transistor tone at tt down to 73.78 dB
 - Seen: the CI run of commit 8810077 gave 73.78 dB at tt, against 88.54 dB in the CI run of commit 0d5a754 and 81.5 dB from the model at tt with its noise. x1 peaked at 0.22 V. The in-band bins of the record lie flat near −87 dBFS from 3 to 10 kHz, where the model's shaped floor lies 10 to 30 dB lower, so an error entered at the loop's input unshaped.
 - Cause: device bypass, which entered the whole-circuit harness between the two runs to cut the cycle cost (design failures, "Cycle cost, attempts"). A bypassed device keeps its last current while its terminals move within the tolerances, and in the DAC that leaves an error in the charge of each period. The `dac_charge` bench drives the bias block, the seven DAC drivers and the extracted array, into held virtual grounds, with 1200 codes of the model's −6 dBFS tone, and fits the charge of each period to the code and to the units switching up and down. With the harness's options the fit leaves 0.212 % of a code step rms; with bypass off it leaves 0.00006 %. Referred to the input and spread over the band as white error, 0.212 % of a code step limits a −6 dBFS tone to about 76 dB. The switching itself acts as a delay of about 1.7 ns (−7.68 fC for each unit up, +7.67 fC for each unit down, with bypass off), which is linear and part of the loop's delay. In scratch decks, bypass with the default vntol and abstol left about as much error as with the harness's.
-- Fix: CI keeps device bypass, because the tone without it would take about 100 minutes and CI would not fit its limit; the `tone` row's figure is therefore held down by the simulator and sits well above its 68 dB. `make tone-exact` runs the same deck with bypass off outside CI.
+- Fix: first none, because the tone without bypass would have taken about 100 minutes on the whole macro; `make tone-exact` ran the same deck with bypass off outside CI. From commit e04becc the long records run the modulator without its control logic and no CI deck uses device bypass; the `tone` row then read 83.85 dB in the CI run of commit 5e96342.
 - Run: `make tone-exact`, the same tone deck with bypass off: 86.72 dB at tt, x1 peaking at 0.232 V, 3.26 s of CPU a cycle on a loaded machine. With the re-centred loop, `make tone-exact` at commit b60638f gave 86.76 dB, x1 peaking at 0.170 V, 1.574 s of CPU a cycle, against 72.74 dB with bypass in the CI run of that commit. `make dac-charge` (`bypass_residue_pct` 0.21187, `exact_residue_pct` 6.18e-05 at tt); scratch copies of its deck with bypass and the default tolerances, and with a later `.options bypass=0` line after the harness's, which gave the figures of bypass off exactly, so a later line overrides the harness.
 
