@@ -54,17 +54,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-png
 all: layout
 
-layout: build/layout/dac_array.gds
+layout: build/layout/dac_array.gds build/layout/ota1.gds build/layout/comparator.gds
 
-build/layout/dac_array.gds: layout/dac_array.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout_$*.log 2>&1 || { tail -20 build/layout_$*.log; exit 1; }
 	@test -s $@
 
-layout-png: doc/dac_array.png
+layout-png: doc/dac_array.png doc/ota1.png doc/comparator.png
 
-doc/dac_array.png: build/layout/dac_array.gds scripts/layout_png.py
+doc/%.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # CROSSINGS

@@ -68,6 +68,13 @@ fcmp x1p xint.xota.cmsense vsamp {cinj}
 fcmn x1n xint.xota.cmsense vsamp {cinj}
 icm 0 xint.xota.cmsense dc 0 ac {jinj}
 
+* TAIL MARGIN
+* A copy of the tail device, with its gate and drain voltages copied by sources, gives the tail's Vdsat
+* without naming the device, whose name an extracted OTA1 does not keep, and loads no node of the circuit.
+bgatecopy gatecopy 0 v = v(ib)
+bdraincopy draincopy 0 v = v(xint.xota.tail)
+xtailcopy draincopy gatecopy 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ copy of the ota1 tail
+
 .control
 set num_threads=1
 save vgp vgn x1p x1n xint.xota.cmsense xint.xota.tail i(vota) i(vcamp) i(vsamp) i(vib)
@@ -76,7 +83,7 @@ save vgp vgn x1p x1n xint.xota.cmsense xint.xota.tail i(vota) i(vcamp) i(vsamp) 
 op
 let ibias = 1e6*i(vib)
 echo "ibias_ua = $&ibias"
-let tail_margin = 1000*(v(xint.xota.tail) - @m.xint.xota.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_margin = 1000*(v(xint.xota.tail) - @m.xtailcopy.msky130_fd_pr__nfet_01v8[vdsat])
 let idd = -1e6*i(vota)
 let out_cm = (v(x1p) + v(x1n))/2
 echo "tail_margin_mv = $&tail_margin"

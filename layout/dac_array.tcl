@@ -1,36 +1,6 @@
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-proc hwire {layer x1 x2 y} {
-    rect $layer [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
 
 # P-tap stripe with li and metal1, the VSS grid
 proc tap {x1 y1 x2 y2} {
@@ -41,20 +11,7 @@ proc tap {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
 }
 
-proc pin {name layer x y index} {
-    box values [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
-        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
-}
-
 # DEVICE CELLS FROM THE KIT GENERATORS
-proc device {cell generator parameters} {
-    load $cell
-    box values 0 0 0 0
-    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
-}
-
 device dac_array_sink_up sky130_fd_pr__nfet_01v8 {w 13 l 19 nf 1 guard 0 topc 1 botc 0}
 device dac_array_sink_down sky130_fd_pr__nfet_01v8 {w 13 l 19 nf 1 guard 0 topc 0 botc 1}
 device dac_array_cascode sky130_fd_pr__nfet_01v8 {w 6 l 1 nf 1 guard 0 topc 0 botc 1}

@@ -221,15 +221,17 @@ spectra on one plot:
 
 The project needs the `signoff` command, which is installed on the build machine. `signoff/hoamod.toml` holds
 every row of the specification and the project's own rows at the corners of the lock, and includes
-`signoff/hoamod.limits.toml`, an exact copy of the locked file. `signoff/dac_array.toml` judges the drawn DAC
-array alone (DRC, LVS, extraction, its unit sigma and its planted fault). Only a run whose last line is
+`signoff/hoamod.limits.toml`, an exact copy of the locked file. `signoff/dac_array.toml`, `signoff/ota1.toml`
+and `signoff/comparator.toml` judge each drawn block alone (DRC, LVS, extraction, one row on the block and its
+planted fault). Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 with its reason and best figure.
 
-Build, run the sign-off on both configurations, then the tests:
+Build, run the sign-off on every configuration, then the tests:
 
 ```
-make && signoff run signoff/dac_array.toml && signoff run signoff/hoamod.toml
+make
+for config in signoff/dac_array.toml signoff/ota1.toml signoff/comparator.toml signoff/hoamod.toml; do signoff run $config; done
 make test
 ```
 
@@ -334,6 +336,34 @@ landed on the wrong row, is caught by LVS. `make layout-png` draws `doc/dac_arra
 
 ![DAC array](doc/dac_array.png)
 
+## OTA1 and comparator layouts
+
+`layout/ota1.tcl` and `layout/comparator.tcl` draw the two blocks whose matching and parasitics come next,
+with the kit's device generators and the wiring procedures they share with the DAC array
+(`layout/draw.tcl`). Each has its own configuration of kind analog, and `signoff/hoamod.toml` still
+simulates both from their schematics with estimated wire loads, so no figure above comes from them yet.
+
+- OTA1: the input pair is a cross-coupled quad of four instances of 50 um, all in one orientation. The
+  loads, the output devices and sinks, the start-up sinks and the common-mode pairs stand in mirror pairs about
+  the differential axis, and so do the Miller capacitors, the nulling resistors and the sense network. Each
+  200 kOhm sense resistor is one generator instance of four segments in series. DRC and LVS are clean, and
+  the planted fault (half of the quad's gate on INN) is caught by LVS. The loaded phase margin of the extracted
+  OTA1, biased from the bias block's schematic, is 104.25, 114.25 and 96.55 deg at tt, ss_cold and ff_hot,
+  against 102.40, 111.22 and 95.34 deg on the schematic (CI run of commit 5e96342). signoff leaves that row open,
+  because the bias block and the ladder of its bench are not drawn, and the extracted cell draws 4.5 % more
+  supply current than its schematic, a find not explained yet (both in `signoff/pending`).
+- Comparator: each input-pair device is drawn as two halves in one row, M1 M2 M3 M4 tail M4 M3 M2 M1, with a
+  dummy at each end. The latch, precharge, buffers, SR latch and sampling switches are mirrored about the
+  differential axis, and the four hold capacitors stand in one row in mirrored pairs. The cell is
+  28.5 x 42 um. `signoff/comparator.toml` ends SIGNOFF PASS: DRC and LVS clean, its offset with no mismatch
+  (`benches/comparator_offset.sp`, 0.1 mV steps both ways) 0.2, 0.6 and 0.0 mV extracted at tt, ss_cold and
+  ff_hot against 0.1, 0.0 and 0.1 mV on the schematic (limit ±2 mV), and its planted fault (half of XM1 on
+  the other input) caught by LVS. Grounded metal3 shields between the clock risers and the reference hold
+  risers, and a crossover that equalises the pair-drain tracks (11.29 and 11.32 fF), took a first cut's
+  +21.5 mV and a second cut's −9.9 mV down to these figures.
+
+![OTA1](doc/ota1.png) ![Comparator](doc/comparator.png)
+
 ## Repository
 
 
@@ -343,7 +373,7 @@ landed on the wrong row, is caught by LVS. `make layout-png` draws `doc/dac_arra
 | `levels/` | integrators, summer network, quantizer and the top level `hoamod` |
 | `rtl/`, `scripts/` | control logic, its synthesis script and the netlister to SPICE |
 | `benches/` | ngspice decks and the post-processing of the whole-circuit records |
-| `layout/` | the Magic script that draws the DAC array |
+| `layout/` | the Magic scripts that draw the DAC array, OTA1 and the comparator, and their shared wiring procedures |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `crossings/`, `sweeps/` | configurations of the runs outside CI |
 | `model/` | the loop model, the block runs that feed it, and the code that turns DOUT into codes, SNDR, input estimates and settling times |
