@@ -44,7 +44,13 @@ of cores. The ngspice runs of the 15 offset records took 3722 s and those of the
 which a full machine makes a little longer than its CPU time); the loop model in Python, the quantizer, the
 wake-up and power-down runs, the block benches and the planted faults share the other 65 minutes or less.
 
-The CPU time of a whole-circuit cycle at tt without device bypass, from the `tone` row of that run
+A second CI run, on a clean clone of commit a4702f3, which added the OTA1 and comparator layouts and their
+configurations (OTA1 and comparator layouts, below), gave the same table row for row, with
+`signoff/comparator.toml` SIGNOFF PASS and `signoff/ota1.toml` SIGNOFF OPEN with its one row pending. Two
+scratch tone runs shared the machine with it at nice 19, and it took 59 min 39 s and 302.5 CPU-minutes, its
+tone 1.185 s of CPU a cycle, so the first run's times are the ones quoted here.
+
+The CPU time of a whole-circuit cycle at tt without device bypass, from the `tone` row of the first run
 (`cpu_s_per_cycle`, modulator view), is 1.003 s, against the 0.6 s budgeted. signoff notes that 4 of the 15
 offset runs (tt seed 4, ss_cold seeds 1, 3 and 4) found their operating point only through ngspice's
 transient fallback; the bias lines of their initial solutions agree with those of the runs that converged

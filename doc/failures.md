@@ -224,7 +224,7 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 ### Tone without a figure in a CI run beside `make tone-exact`
 - Seen: in a CI run of the first loop set, on a commit that did not land (2026-12-23), the `tone` row gave no value, because its ngspice run had not finished after the bench's 115 minutes. It had used 107 minutes of CPU, against about 67 in a run alone.
 - Cause: the machine was shared. `make tone-exact`, a 2560-cycle run without bypass, ran beside CI for its first 79 minutes, with the sign-off's own runs already filling the eight cores, so the tone got less than a core of its own.
-- Fix: none in the circuit or the bench, and the time-out stays. Runs outside CI are no longer started while CI runs, or run beside it at the lowest priority (nice 19), which takes only the cores that CI leaves idle. With `make tone-exact` at nice 19 beside the CI run of commit 5e96342, the tone of that run cost 1.003 s of CPU a cycle.
+- Fix: none in the circuit or the bench, and the time-out stays. Runs outside CI are no longer started while CI runs, or run beside it at the lowest priority (nice 19), which takes only the cores that CI leaves idle. With `make tone-exact` at nice 19 beside the CI run of commit 5e96342, the tone of that run cost 1.003 s of CPU a cycle and the sign-off 251.1 CPU-minutes. With two scratch tone runs at nice 19 beside the CI run of commit a4702f3, whose sign-off was the same but for two small block configurations, they cost 1.185 s and 302.5 CPU-minutes, because runs that wait for a core still share its caches and memory while they run. The budgets are judged on the first.
 - Run: a CI run of the first loop set alone on the machine, on a later commit that did not land either (2026-12-23, the transistor circuit of commit bbec2f0): the tone ended in about 67 minutes at 1.550 s of CPU a cycle, with 73.78 dB, and CI took 69 min 49 s.
 
 ### Tone row 7.7 dB below the whole macro
