@@ -136,7 +136,7 @@ says "pending", the covering test is on the open list in ``signoff/pending`` and
      - The ``tone`` row read 72.74 dB because its deck ran with device bypass, while the same circuit without it read 86.76 dB.
      - major
      - no CI deck uses device bypass or loosened tolerances: the whole-circuit harnesses and the model's threshold run lost them. KLU stays, shown against Sparse on the same deck with the same codes; the breakpoints after every clock edge stay, because without them the comparators and latches bubbled (design failures, "Comparator bubbles in the harness without breakpoints")
-     - the ``tone`` row of the CI run of commit 5e96342, 83.85 dB, against ``make tone-exact`` at the same commit, 91.54 dB. The 7.69 dB between them is larger than the 1 dB asked for. It lies within the scatter of one 2560-code record: the noise-free model over 64 start phases of the tone reads 81.44 to 93.10 dB, with both records' bin shapes among its records, and 7.6 % of its pairs differ by as much (design failures, "Tone row 7.7 dB below the whole macro"). Recorded as a design failure; two scratch runs of the modulator tone test the solver's step control. The options that stay, KLU and the quantizer's reltol, each ran with and without them (README, Benches)
+     - the ``tone`` row of the CI run of commit 5e96342, 83.85 dB, against ``make tone-exact`` at the same commit, 91.54 dB. The 7.69 dB between them is larger than the 1 dB asked for, and is the scatter of the rectangular window on one 2560-code record (3.08 dB standard deviation in the noise-free model over 64 start phases). With a Hann window the two views give 79.82 and 79.62 dB, within 0.2 dB, and two scratch runs of the modulator tone with tighter step control 79.83 and 78.88 dB (design failures, "Tone row 7.7 dB below the whole macro"). A windowed tone row is open (``tone_window``). The options that stay, KLU and the quantizer's reltol, each ran with and without them (README, Benches)
    * - W3
      - The sign-off cost about 390 CPU-minutes, so CI would need over three hours on two cores.
      - major

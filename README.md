@@ -125,8 +125,10 @@ compares two dies. With the macro moved ahead of the bench's devices in scratch 
 draw one die, and the offsets agree within 0.026 mV, far inside their spread of 1.5 mV over the five seeds of CI at tt. The
 mean codes, with no mismatch, agree within 0.006 %FS. The tone moved by 11 dB because the old deck's device
 bypass left an unshaped error in the DAC's charge (design failures, "Transistor tone at tt down to 73.78
-dB"); the modulator view and the whole macro, both without bypass, differ by 7.69 dB, which lies
-within the scatter of one 2560-code record (design failures, "Tone row 7.7 dB below the whole macro").
+dB"); the modulator view and the whole macro, both without bypass, differ by 7.69 dB with the row's
+rectangular window, within the scatter of that figure between records, and by 0.2 dB with a Hann window
+(79.82 against 79.62 dB), so both views give the circuit's in-band noise alike (design failures, "Tone row
+7.7 dB below the whole macro").
 
 ### Runs outside CI
 
@@ -158,15 +160,17 @@ block runs of the same corner at the same input, and in the CI run of commit 5e9
 |---|---|---|
 | loop model on the tt block figures of the CI run of commit 5e96342, without its noise | 84.82 dB | model |
 | the same, with its comparator and input noise | 78.77 dB | model |
-| the same noise-free model over 64 start phases of the tone | 81.44 to 93.10 dB, median 87.63 dB, standard deviation 3.08 dB | model |
-| `tone` row of the CI run of commit 5e96342, modulator view | 83.85 dB | schematic, extracted array |
-| `make tone-exact` at commit 5e96342, whole macro | 91.54 dB | schematic, extracted array |
+| the same noise-free model over 64 start phases of the tone | 81.44 to 93.10 dB, median 87.63 dB, standard deviation 3.08 dB; with a Hann window 78.22 to 79.67 dB, 0.42 dB | model |
+| `tone` row of the CI run of commit 5e96342, modulator view | 83.85 dB; with a Hann window 79.82 dB | schematic, extracted array |
+| `make tone-exact` at commit 5e96342, whole macro | 91.54 dB; with a Hann window 79.62 dB | schematic, extracted array |
+| scratch runs of the modulator tone at commit 5e96342, reltol 1e-4 and a 20 ns largest step | 82.65 and 85.75 dB; with a Hann window 78.88 and 79.83 dB | schematic, extracted array |
 
 The transistor records are noise-free, so the noise-free model is the one to set beside them. One record of
-2560 codes holds ten bins in band, nine of them noise, so its SNDR moves with the path that the quantization
-error takes. The model, the modulator view and the whole macro all lie within the spread that the model
-shows for one record, and the model's records near 84 and 92 dB have the bin shapes of the two transistor
-records. The model's `sndr` row, over 40960 codes and 160 bins in band, is the figure to budget
+2560 codes holds ten bins in band, nine of them noise, and the row's rectangular window with the charge term
+leaves a residue of the loop's state at the record's ends, which spreads flat over those bins, so its SNDR
+moves by 3 dB (one standard deviation) with the path. The Hann-window figures (noise in the 3 to 10 kHz
+bins) move by 0.42 dB, and on them the two transistor views agree within 0.2 dB and lie at the top of the
+model's range (79.62 and 79.82 against 78.22 to 79.67 dB). The model's `sndr` row, over 40960 codes and 160 bins in band, is the figure to budget
 from. The model figures and the spectra come from `make datasheet` on the CI run of commit 5e96342 with the
 record of `make tone-exact` at the same commit, which prints them and draws the model and both transistor
 spectra on one plot:

@@ -45,13 +45,14 @@ alone (`signoff/dac_array.toml`) ended SIGNOFF PASS with DRC and LVS clean. "Sch
 SPICE with the DAC array extracted from its layout wherever it is simulated; the `model` rows are figures of
 the loop model fed by that run's block runs at each corner and seed, with the block runs of one seed on one
 die. No deck of the run used device bypass or loosened tolerances. The transistor tone is one noise-free
-record of 2560 codes, whose SNDR scatters by about 3 dB (one standard deviation) with the path that the
-quantization error takes, so the model's `sndr` figure over 40960 codes is the one to budget from.
+record of 2560 codes, whose SNDR with the rectangular window scatters by about 3 dB (one standard
+deviation) between records, against 0.4 dB with a Hann window, so the model's `sndr` figure over 40960 codes
+is the one to budget from.
 
 | Quantity | Typical | Range over corners and seeds | Source |
 |---|---|---|---|
 | SNDR, −6 dBFS 1 kHz, 0.5 Hz to 10 kHz, with noise and mismatch | 74.9 to 80.4 dB at tt (ten seeds) | 73.17 to 80.42 dB (30 runs) | model |
-| SNDR, same tone, noise-free transistors, 2560 codes, tt | 83.85 dB (modulator view); 91.54 dB (whole macro, `make tone-exact` at commit 5e96342) | ss_cold 82.44 and 78.98 dB, ff_hot 87.34 and 81.16 dB (`make tone-corners`, two seeds, same circuit) | schematic |
+| SNDR, same tone, noise-free transistors, 2560 codes, tt | 83.85 dB (modulator view); 91.54 dB (whole macro, `make tone-exact` at commit 5e96342); with a Hann window 79.82 and 79.62 dB | ss_cold 82.44 and 78.98 dB, ff_hot 87.34 and 81.16 dB (`make tone-corners`, two seeds, same circuit) | schematic |
 | SNDR, same record, model without its noise, tt | 84.82 dB (`make datasheet`) | 81.44 to 93.10 dB over 64 start phases of the tone, median 87.63 dB | model |
 | Largest stable tone, stability alone, with mismatch | −1 dBFS at seven of ten seeds at tt, −2 dBFS at three | −1 dBFS at every seed at ss_cold; −7 to −4 dBFS at ff_hot (open) | model |
 | Integrator swing, half-gain point in place | 1.47 V differential at tt | 1.28 to 1.50 V | schematic |
@@ -162,7 +163,8 @@ analysis, and the transient runs are noise-free. On the same 2560-code record at
 the model gives 84.82 dB against 83.85 dB on the modulator view and 91.54 dB on the whole macro
 (`make datasheet` on the CI run of commit 5e96342, `make tone-exact` at the same commit). One such record
 reads 81.44 to 93.10 dB over 64 start phases of the tone in the model (standard deviation 3.08 dB), and all
-three figures lie inside that spread. The model's mean code agrees with the transistors' within −0.0641 to
+three figures lie inside that spread. With a Hann window the model reads 78.22 to 79.67 dB and the two
+transistor views 79.82 and 79.62 dB. The model's mean code agrees with the transistors' within −0.0641 to
 0.0639 %FS at every corner (row `model_agree`).
 
 ## Open items

@@ -228,10 +228,10 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Run: a CI run of the first loop set alone on the machine, on a later commit that did not land either (2026-12-23, the transistor circuit of commit bbec2f0): the tone ended in about 67 minutes at 1.550 s of CPU a cycle, with 73.78 dB, and CI took 69 min 49 s.
 
 ### Tone row 7.7 dB below the whole macro
-- Seen: in the CI run of commit 5e96342 the `tone` row, on the modulator view, read 83.85 dB at tt, and `make tone-exact` at the same commit, the whole macro from PD release with DOUT from its control logic, read 91.54 dB. Neither used device bypass, and the circuit is the same. The nine in-band noise bins of the modulator record lie at −92 to −95 dBc from 2 to 10 kHz, and those of the whole macro at −122 dBc at 2 kHz rising to −97 dBc at 8 and 9 kHz.
-- Cause: the scatter of one short record. A record of 2560 codes holds ten bins in band, nine of them noise, so its SNDR is the sum of nine bins of one realisation of the quantization error, and any small change of the loop's path draws another. The two decks reach the first recorded edge by different paths (a settled bias and RST_INT from a source, against a wake-up through the sequencer, 7.64 µs later in the tone). The noise-free model on the tt block figures of the same run, over 64 start phases of the tone, reads 81.44 to 93.10 dB (median 87.63, standard deviation 3.08 dB), and its records show both shapes: those near 82 dB have every in-band bin at −84 to −101 dBc, and those near 92 dB have the 2 to 4 kHz bins at −105 to −129 dBc. Of the pairs of those 64 records, 7.6 % differ by 7.69 dB or more. The codes of the modulator record read alike at any instant of the held half period, with no thermometer bubble.
-- Fix: none in the circuit or the decks. The 1 dB asked for by review case W2 is smaller than the scatter of the record that the `tone` row is locked to, so two decks cannot be compared closer than that on one record each; the model's `sndr` row, over 40960 codes and 160 bins in band, is the figure to budget from. To rule out the solver's step control on the modulator view, which lacks the control logic's switching around every edge, two scratch runs of the modulator tone at tt were started, one with reltol 1e-4 and one with a 20 ns largest step.
-- Run: the `tone` row of the CI run of commit 5e96342 and `make tone-exact` at the same commit, their in-band bins from the records with the charge term of `benches/post.py`, and `python3 scripts/loop_sweep.py records --figures F --count 64` with F the tt block figures of that CI run, with the bins of each model record.
+- Seen: in the CI run of commit 5e96342 the `tone` row, on the modulator view, read 83.85 dB at tt, and `make tone-exact` at the same commit, the whole macro from PD release with DOUT from its control logic, read 91.54 dB. Neither used device bypass, and the circuit is the same. The nine in-band noise bins of the modulator record lie within 1.3 dB of −93.5 dBc from 2 to 10 kHz, flatter than noise bins scatter, and those of the whole macro rise from −122 dBc at 2 kHz to −97 dBc at 8 and 9 kHz.
+- Cause: the rectangular window of one short record, not the circuit or either deck. The charge term removes the record's truncation error to first order, and what it leaves depends on the loop's state at the record's two ends, which any small change of the path draws afresh; a residue at the ends spreads flat over every bin. With a Hann window over the same records (noise in the 3 to 10 kHz bins), the modulator view gives 79.82 dB and the whole macro 79.62 dB, and the noise-free model on the tt block figures of the same run gives 78.22 to 79.67 dB over 64 start phases of the tone (standard deviation 0.42 dB), against 81.44 to 93.10 dB (3.08 dB) with the row's rectangular window. Two scratch runs of the modulator tone with tighter step control gave 85.75 dB (largest step 20 ns) and 82.65 dB (reltol 1e-4) with the rectangular window and 79.83 and 78.88 dB with the Hann window, so the step control moves only the path. The codes of the modulator record read alike at any instant of the held half period, with no thermometer bubble.
+- Fix: none in the circuit or the decks. The two views agree within 0.2 dB on the circuit's in-band noise, and the 1 dB asked for by review case W2 is smaller than the scatter of the rectangular figure of one record. A windowed figure for the `tone` row is open in `signoff/pending` (`tone_window`).
+- Run: the `tone` row of the CI run of commit 5e96342, `make tone-exact` at the same commit, the two scratch tone runs of that commit with `.options klu reltol=1e-4` and with `tran ... 0 20n` in `benches/modulator.spice`, and `python3 scripts/loop_sweep.py records --figures F --count 64` with F the tt block figures of that CI run; the bins and the Hann figures come from the records with the charge term of `benches/post.py`.
 
 ## Loop model
 
