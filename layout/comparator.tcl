@@ -7,7 +7,7 @@ proc stub {x y1 y2} {
 }
 
 # Tap stripe with li, its metal1 only at the supply vias above it
-proc tap {implant contact x1 x2 y} {
+proc tap_stripe {implant contact x1 x2 y} {
     rect $implant [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
     rect li [expr {$x1 - 0.165}] [expr {$y - 0.165}] [expr {$x2 + 0.165}] [expr {$y + 0.165}]
     rect $contact [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
@@ -255,7 +255,7 @@ foreach key [array names tap_span] {
     lassign [split $key ,] channel net
     set implant [expr {$net eq "VSS" ? "psd" : "nsd"}]
     set contact [expr {$net eq "VSS" ? "psc" : "nsc"}]
-    tap $implant $contact [tcl::mathfunc::min {*}$tap_span($key)] [tcl::mathfunc::max {*}$tap_span($key)] \
+    tap_stripe $implant $contact [tcl::mathfunc::min {*}$tap_span($key)] [tcl::mathfunc::max {*}$tap_span($key)] \
         [dict get $tracks $channel $net]
 }
 rect nwell -5.0 12.4 5.0 15.3

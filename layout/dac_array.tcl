@@ -2,15 +2,6 @@ source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 
-# P-tap stripe with li and metal1, the VSS grid
-proc tap {x1 y1 x2 y2} {
-    rect psd [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    rect li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-    rect psc [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    rect mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
-}
-
 # DEVICE CELLS FROM THE KIT GENERATORS
 device dac_array_sink_up sky130_fd_pr__nfet_01v8 {w 13 l 19 nf 1 guard 0 topc 1 botc 0}
 device dac_array_sink_down sky130_fd_pr__nfet_01v8 {w 13 l 19 nf 1 guard 0 topc 0 botc 1}
@@ -90,10 +81,10 @@ for {set i 0} {$i <= $last_row} {incr i} {
 # VSS STRIPES
 foreach x [list [expr {-$edge_x}] 0 $pitch_x [expr {2 * $pitch_x}] [expr {3 * $pitch_x}] $array_w \
         [expr {$array_w + $edge_x}]] {
-    tap $x [expr {-$edge_y}] $x [expr {$array_h + $edge_y}]
+    tap psd psc $x [expr {-$edge_y}] $x [expr {$array_h + $edge_y}]
 }
 foreach y [list 0 $pitch_y [expr {2 * $pitch_y}] [expr {3 * $pitch_y}] $array_h] {
-    tap [expr {-$edge_x}] $y [expr {$array_w + $edge_x}] $y
+    tap psd psc [expr {-$edge_x}] $y [expr {$array_w + $edge_x}] $y
 }
 
 # STEERING COLUMN POSITION
@@ -104,10 +95,10 @@ set ion_x [expr {$steer_x + 3.5}]
 set vcasn_x [expr {$steer_x - 4.0}]
 set pin_x [expr {$steer_x + 5.5}]
 foreach y [list [expr {-$edge_y}] [expr {$array_h + $edge_y}]] {
-    tap [expr {-$edge_x}] $y [expr {$steer_x + 2.6}] $y
+    tap psd psc [expr {-$edge_x}] $y [expr {$steer_x + 2.6}] $y
 }
 foreach x [list [expr {$steer_x - 2.0}] [expr {$steer_x + 2.6}]] {
-    tap $x [expr {-$edge_y}] $x [expr {$array_h + $edge_y}]
+    tap psd psc $x [expr {-$edge_y}] $x [expr {$array_h + $edge_y}]
 }
 
 # UNIT HALF CELLS

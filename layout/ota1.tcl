@@ -15,22 +15,6 @@ proc stack {x y} {
     via2 $x $y
 }
 
-proc ptap {x1 y1 x2 y2} {
-    rect psd [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    rect li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-    rect psc [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    rect mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nsd [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
-    rect li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-    rect nsc [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    rect mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
-}
-
 proc net {name layer x y} {
     box values [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
         [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
@@ -147,7 +131,7 @@ proc y_of {name} {
 # MIRROR ROW
 # Every device here has its gate on IBIAS except the two power-down switches at the left end.
 set top_mirror [expr {$gate_mirror - 0.275}]
-ptap -31.5 0 31.5 0
+tap psd psc -31.5 0 31.5 0
 pin VSS m1 -31.5 0 2
 
 foreach {side x} {-1 -19.0 1 19.0} {
@@ -255,8 +239,8 @@ foreach {side drain gate} {-1 stagen INP 1 stagep INN} {
 }
 
 # Substrate taps within latch-up reach of the input rows
-ptap -16.0 50.0 16.0 50.0
-ptap -32.0 21.0 24.0 21.0
+tap psd psc -16.0 50.0 16.0 50.0
+tap psd psc -32.0 21.0 24.0 21.0
 
 # CM AMPLIFIER PAIR
 # Sources sit over their own tails, drains rise to the PMOS row, gates leave outwards.
@@ -289,8 +273,8 @@ riser 28.5 59.1 [y_of cmsrcr]
 
 # PMOS ROW
 rect nwell -31.5 61.5 31.5 84.5
-ntap -30.0 $vdd_y 30.0 $vdd_y
-ntap -30.0 62.2 30.0 62.2
+tap nsd nsc -30.0 $vdd_y 30.0 $vdd_y
+tap nsd nsc -30.0 62.2 30.0 62.2
 pin VDD m1 -30.0 $vdd_y 1
 
 # Loads and the CM diode share the cmfb gate row
