@@ -155,6 +155,12 @@ Each entry says what was seen, its cause, its fix and the run that shows the fix
 - Fix: lead capacitors from 7.05 to 12 um sides, with the bench replica matched. summer.cm_pm_deg is 52.0 deg at ff_hot.
 - Run: `signoff sim signoff/hoamod.toml summer --corner ff_hot`.
 
+### Drawn comparator offset of 21.5 and then 9.9 mV
+- Seen: the first cut of `layout/comparator.tcl` gave an offset of +21.5 mV with no mismatch in `benches/comparator_offset.sp`, against 0.0 to 0.1 mV on the schematic at the three corners, and the second cut −9.9 mV.
+- Cause: in the first cut the clock_late and clock_bar risers ran beside the reference hold risers, about 1 fF of coupling that kicks the held references at every edge. In the second the pair-drain tracks were unequal, dl 10.1 fF against dr 11.3 fF.
+- Fix: grounded metal3 shields between the clock risers and the hold risers, and a drain crossover with tail tracks on both sides, which brings dl and dr to 11.29 and 11.32 fF.
+- Run: `signoff run -j 2 signoff/comparator.toml`: offset 0.2, 0.6 and 0.0 mV extracted at tt, ss_cold and ff_hot (limit ±2 mV), SIGNOFF PASS in the CI run of commit a4702f3.
+
 ## Whole circuit
 
 ### Control flops flipped in the whole-circuit run
@@ -232,6 +238,12 @@ Each attempt ran the same 40 us scratch deck at tt, with the machine shared as a
 - Cause: the rectangular window of one short record, not the circuit or either deck. The charge term removes the record's truncation error to first order, and what it leaves depends on the loop's state at the record's two ends, which any small change of the path draws afresh; a residue at the ends spreads flat over every bin. With a Hann window over the same records (noise in the 3 to 10 kHz bins), the modulator view gives 79.82 dB and the whole macro 79.62 dB, and the noise-free model on the tt block figures of the same run gives 78.22 to 79.67 dB over 64 start phases of the tone (standard deviation 0.42 dB), against 81.44 to 93.10 dB (3.08 dB) with the row's rectangular window. Two scratch runs of the modulator tone with tighter step control gave 85.75 dB (largest step 20 ns) and 82.65 dB (reltol 1e-4) with the rectangular window and 79.83 and 78.88 dB with the Hann window, so the step control moves only the path. The codes of the modulator record read alike at any instant of the held half period, with no thermometer bubble.
 - Fix: none in the circuit or the decks. The two views agree within 0.2 dB on the circuit's in-band noise, and the 1 dB asked for by review case W2 is smaller than the scatter of the rectangular figure of one record. A windowed figure for the `tone` row is open in `signoff/pending` (`tone_window`).
 - Run: the `tone` row of the CI run of commit 5e96342, `make tone-exact` at the same commit, the two scratch tone runs of that commit with `.options klu reltol=1e-4` and with `tran ... 0 20n` in `benches/modulator.spice`, and `python3 scripts/loop_sweep.py records --figures F --count 64` with F the tt block figures of that CI run; the bins and the Hann figures come from the records with the charge term of `benches/post.py`.
+
+### Datasheet plots that would not draw
+- Seen: `make datasheet` on the CI run of commit 5e96342 stopped at "no block figures of the model bench", and then at a record row of 22 values where 14 were expected.
+- Cause: the sign-off now runs the model bench at mismatch seeds only, so no run folder holds the tt block figures without mismatch, and the long records carry the integrator states after their code columns, which the script did not read.
+- Fix: `scripts/datasheet.py` takes the tt block figures that the mean-code bench measured and names in `blocks_shared.txt`, and reads the loop states (`model.codes.LOOP_STATES`, now shared with `benches/post.py`).
+- Run: `make datasheet` on that run with `make tone-exact`'s record, and `tests/test_datasheet.py`.
 
 ## Loop model
 
